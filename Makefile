@@ -1,0 +1,52 @@
+# Flaband build and test
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/netlists/%.spice)
+
+.PHONY: all netlists rtl test run plots
+.DELETE_ON_ERROR:
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder
+build/netlists/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  --rcfile $(XSCHEMRC) -o $(abspath $(@D)) $<
+	@test -s $@
+	@! grep -H 'IS MISSING' $@
+
+# Icarus build of the control logic for d_cosim
+RTL_VVP := build/rtl/flaband_ctrl.vvp
+
+rtl: $(RTL_VVP)
+
+$(RTL_VVP): rtl/flaband_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $< || { rm -f $@; echo "iverilog failed on $<" >&2; exit 1; }
+	@test -s $@
+
+# unit tests, then every sign-off configuration; the pending list is printed either way
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TYPICAL := tt_27c_3v3
+
+test: netlists rtl
+	python3 -m pytest -q tests
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	  echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# the whole IP at typical: VREF, wake-up and supply rejection
+run: netlists rtl
+	signoff sim signoff/flaband.toml top --corner $(TYPICAL)
+	signoff sim signoff/flaband.toml wake --corner $(TYPICAL)
+	signoff sim signoff/flaband.toml rejection --corner $(TYPICAL)
+
+# datasheet plots from typical runs
+plots: netlists rtl
+	signoff sim signoff/flaband.toml cc_sizing --corner $(TYPICAL) --out build/plots/cc_sizing
+	python3 -m flaband.plots rejection build/plots/cc_sizing doc/rejection_cc.png

@@ -1,0 +1,139 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading it against the
+specification and the kit's model cards, working concrete cases through it
+by hand. A second reading of the revised plan added cases 11 to 16. Each
+finding below names the failing case, how serious it was, what was changed
+and the row or run that now covers it. Rows are those of
+``signoff/flaband.toml`` and its locked limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - 1
+     - npn13G2 (EA 1.056 eV, XIS 2.3) has its zero-TC sum near 1.09 V. With
+       the bases at VREF = 1.200 V the box drift would be 300 to 400 ppm/C
+       and code 8 about 110 mV low.
+     - serious
+     - A divider R3/R4 from VREF sets the bases at about 0.99 V. Its current
+       joins the mirror balance and is sized in.
+     - drift, function_typical, function_corners. The drift bench logs B
+       alone against temperature.
+   * - 2
+     - The kit gives every npn13G2 instance a 10% area sigma whatever its
+       size. With equal currents VREF would spread about 23 mV (sigma), past
+       the trim range.
+     - serious
+     - Mirror ratio 8 halves the PTAT gain. Trim step 5.2 mV with a range
+       of -41/+36 mV about code 8. The fixed-seed run still shows a 20 mV
+       sigma (12.5 mV from the HBTs, 10.9 mV from the sg13_hv mirror), and
+       sample 25 (+55.8 mV untrimmed) lies outside the range, so this case
+       is still open.
+     - trim_accuracy (30 samples, each prints its untrimmed offset). Listed
+       in signoff/pending.
+   * - 3
+     - A start-up residue of 1 uA on MG moves VREF by about 50 mV.
+     - serious
+     - The kick is released by a latch once the core conducts and VREF has
+       passed a level where the core holds itself on. The residue is a few
+       picoamperes.
+     - startup_release, startup_residue
+   * - 4
+     - A running clock in power-down draws the whole 200 nA budget.
+     - serious
+     - EN and RST_N power the core up and down without CLK, TRIM is held in
+       a latch, and CLK must be static while EN is low. Power-down current is
+       measured with static inputs.
+     - powerdown_current. The logic's own leakage at ff and 85 C waits for
+       its synthesised netlist (third step).
+   * - 5
+     - READY counted only core_en, so it could rise with VDDA absent.
+     - serious
+     - fb_startup raises CORE_OK once the core conducts, fb_lsdn brings it
+       down to VDDD (low with VDDA absent), and the count runs only while
+       core_en and the synchronised CORE_OK are high.
+     - ready_time, ready_settled; the ramp benches report CORE_OK and where
+       READY would rise.
+   * - 6
+     - A short EN-low pulse could leave the core dead for 6 to 16 us with a
+       VREF-sensing kick.
+     - serious
+     - The kick senses the core current and fires whenever the core is
+       enabled without current.
+     - settle_enable takes the worse of a long and a 200 ns power-down.
+   * - 7
+     - The carry step from code 7 to 8 reached 6.0 mV with equal switches,
+       and rppd head resistance moves Ru/R2 by 3% at bcs.
+     - minor
+     - Switch widths in proportion to their segments, every resistor built
+       from one rppd unit.
+     - trim_step, trim_range at every corner
+   * - 8
+     - With the bases at VREF, Q2's VCE fell to 0.28 V at 85 C.
+     - minor
+     - VREF sits 0.2 V above B and the collectors about 0.1 V under B.
+     - vce_min at every corner
+   * - 9
+     - READY rose 10.06 us after EN (500 cycles).
+     - minor
+     - WAKE_CYCLES = 350, so READY follows EN by about 8 us.
+     - ready_time
+   * - 10
+     - The wake budget had only 0.9 us of margin at the slow corner.
+     - minor
+     - Mirror ratio 8 raises Gm to about 60 uS and tau to about 0.25 us.
+     - settle_enable, settle_ramp_1us, settle_ramp_1ms
+   * - 11
+     - Rows that the specification states after extraction are judged on
+       the schematic core. 20 fF of layout capacitance from MG to VSS adds
+       160 fF to Cdd through the mirror and could take the rejection at
+       1 MHz below 38 dB.
+     - serious
+     - Not built yet. Once fb_core is drawn, every such row is to run on the
+       whole IP with fb_core's extracted netlist, and the run must fail if
+       that netlist is missing. CC is then resized from the extracted Cdd.
+     - Listed in signoff/pending (extracted_core).
+   * - 12
+     - Releasing RST_N with EN high locked code 8 into the trim latch.
+     - serious
+     - The code-8 reset was removed. The latch follows TRIM whenever core_en
+       is low, reset included.
+     - reset_release_code (TRIM = 14, EN high, RST_N released)
+   * - 13
+     - During a slow supply ramp CORE_OK rose at about 1.8 V of VDDA, so
+       READY rose more than 100 us before VREF was settled.
+     - serious
+     - CORE_OK now also needs VDDA above 2.6 to 2.8 V. A residue remains:
+       with 46 dB of rejection at DC, VREF still moves about 5 mV per volt
+       of VDDA, so at READY during a 1 ms ramp it is 2.9 mV from its final
+       value. This part is still open.
+     - core_ok_supply; ramp_ready_settled (listed in signoff/pending)
+   * - 14
+     - The kick could charge C1 to 1.6 V with E at 0 V when EN wakes the
+       core at 3.6 V.
+     - serious
+     - The kick is limited to about 2.5 uA by one long NMOS, and the wake
+       bench records the largest VCE of every HBT.
+     - wake_vce, run at 3.6 V at every corner
+   * - 15
+     - A clock stopped in power-down could leave a full count, so READY
+       returned early.
+     - serious
+     - core_en low or CORE_OK low clears the synchroniser and the counter
+       asynchronously.
+     - stale_count (the clock stops as EN falls)
+   * - 16
+     - Enabled supply current is measured with the clock stopped, and the
+       budget had no entry for clocked logic.
+     - minor
+     - Not built yet. The logic runs in d_cosim, which draws no supply
+       current. The clocked current is to be measured on the synthesised
+       netlist at transistor level with CLK at 50 MHz.
+     - Listed in signoff/pending (clocked_current).

@@ -1,0 +1,64 @@
+`timescale 1ns / 1ps
+
+// Enable, trim latch and wake-up timer of the Flaband reference. The core is
+// enabled straight from en and rst_n, with no clock, and the trim code is held
+// in a latch that closes while the core is on. READY rises once core_ok has
+// been seen for WAKE_CYCLES clocks and drops at once with en, rst_n or core_ok.
+module flaband_ctrl #(
+    parameter int WAKE_CYCLES = 350
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       en,
+    input  logic [3:0] trim,
+    input  logic       core_ok,
+    output logic       core_en,
+    output logic [3:0] trim_q,
+    output logic       ready
+);
+
+  function automatic int count_width(input int cycles);
+    count_width = 1;
+    for (int bits = 1; bits < 31; bits++)
+      if ((1 << bits) <= cycles) count_width = bits + 1;
+  endfunction
+
+  localparam int COUNT_WIDTH = count_width(WAKE_CYCLES);
+
+  logic                   clear_n;
+  logic [1:0]             ok_sync;
+  logic                   ok_synced;
+  logic [COUNT_WIDTH-1:0] count;
+  logic                   done;
+
+  // Core enable
+  assign core_en = en & rst_n;
+
+  // Trim latch, open while the core is off
+  always_latch
+    if (!core_en) trim_q = trim;
+
+  // core_ok synchroniser
+  // The pair is a reset synchroniser: core_ok and core_en clear it at once,
+  // and it releases two clocks after both are high.
+  assign clear_n = core_en & core_ok;
+
+  always_ff @(posedge clk or negedge clear_n)
+    if (!clear_n) ok_sync <= 2'b00;
+    else          ok_sync <= {ok_sync[0], 1'b1};
+
+  assign ok_synced = ok_sync[1];
+
+  // Wake counter
+  always_ff @(posedge clk or negedge ok_synced)
+    if (!ok_synced) begin
+      count <= '0;
+      done  <= 1'b0;
+    end else if (!done) begin
+      if (count == COUNT_WIDTH'(WAKE_CYCLES - 1)) done <= 1'b1;
+      else                                        count <= count + 1'b1;
+    end
+
+  assign ready = done & core_en & core_ok;
+
+endmodule
