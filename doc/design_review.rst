@@ -32,12 +32,11 @@ and the row or run that now covers it. Rows are those of
        the trim range.
      - serious
      - Mirror ratio 8 halves the PTAT gain. Trim step 5.2 mV with a range
-       of -41/+36 mV about code 8. The fixed-seed run still shows a 20 mV
-       sigma (12.5 mV from the HBTs, 10.9 mV from the sg13_hv mirror), and
-       sample 25 (+55.8 mV untrimmed) lies outside the range, so this case
-       is still open.
-     - trim_accuracy (30 samples, each prints its untrimmed offset). Listed
-       in signoff/pending.
+       of -41/+36 mV about code 8. The mirror's own mismatch turned out as
+       large as the HBTs' (see the note "Trim accuracy and mirror mismatch"), so its units
+       now run in strong inversion and the spread is 18 mV (sigma). Every
+       fixed-seed sample trims to within 2.6 mV.
+     - trim_accuracy (30 samples, each prints its untrimmed offset)
    * - 3
      - A start-up residue of 1 uA on MG moves VREF by about 50 mV.
      - serious
@@ -88,7 +87,7 @@ and the row or run that now covers it. Rows are those of
    * - 10
      - The wake budget had only 0.9 us of margin at the slow corner.
      - minor
-     - Mirror ratio 8 raises Gm to about 60 uS and tau to about 0.25 us.
+     - Mirror ratio 8 raises Gm to 53 to 66 uS, so tau is about 0.3 us.
      - settle_enable, settle_ramp_1us, settle_ramp_1ms
    * - 11
      - Rows that the specification states after extraction are judged on
@@ -111,16 +110,17 @@ and the row or run that now covers it. Rows are those of
        READY rose more than 100 us before VREF was settled.
      - serious
      - CORE_OK now also needs VDDA above 2.6 to 2.8 V. A residue remains:
-       with 46 dB of rejection at DC, VREF still moves about 5 mV per volt
-       of VDDA, so at READY during a 1 ms ramp it is 2.9 mV from its final
-       value. This part is still open.
+       with 53 dB of rejection at DC, VREF still moves about 2 mV per volt
+       of VDDA, so at READY during a 1 ms ramp it is up to 2.7 mV (ff) from
+       its final value. This part is still open.
      - core_ok_supply; ramp_ready_settled (listed in signoff/pending)
    * - 14
      - The kick could charge C1 to 1.6 V with E at 0 V when EN wakes the
        core at 3.6 V.
      - serious
-     - The kick is limited to about 2.5 uA by one long NMOS, and the wake
-       bench records the largest VCE of every HBT.
+     - The case held: the first wake at 3.6 V gave 1.54 V on Q2. The kick is
+       limited to about 2.5 uA by one long NMOS, and two diodes from VC to
+       VREF clamp VC while the kick runs (1.46 V at ss, -40 C, 3.6 V).
      - wake_vce, run at 3.6 V at every corner
    * - 15
      - A clock stopped in power-down could leave a full count, so READY

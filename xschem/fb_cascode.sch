@@ -12,13 +12,13 @@ C {devices/iopin.sym} -300 -220 0 0 {name=p5 lab=C1}
 C {devices/iopin.sym} -300 -200 0 0 {name=p6 lab=C2}
 C {devices/iopin.sym} -300 -180 0 0 {name=p7 lab=VC}
 T {VC replica leg} 0 -360 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -250 0 0 {name=MP3 l=0.8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -250 0 0 {name=MP3 l=1.2u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -220 0 1 {name=l1 lab=VC}
 C {devices/lab_pin.sym} -20 -250 0 0 {name=l2 lab=MG}
 C {devices/lab_pin.sym} 20 -280 0 1 {name=l3 lab=VDDA}
 C {devices/lab_pin.sym} 20 -250 0 1 {name=l4 lab=VDDA}
 T {one mirror unit: IC2, about 2.9 uA} 60 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=MN3 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=MN3 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l5 lab=VC}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l6 lab=VC}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l7 lab=RT}
@@ -38,13 +38,13 @@ C {devices/lab_pin.sym} 20 270 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 20 240 0 1 {name=l16 lab=VSS}
 T {diode npn13G2: tracks VBE1 over temperature; self-heating off, as in fb_core} 60 220 0 0 0.2 0.2 {}
 T {collector cascodes} 500 -360 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 -250 0 0 {name=MN2 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -250 0 0 {name=MN2 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -280 0 1 {name=l17 lab=MG}
 C {devices/lab_pin.sym} 480 -250 0 0 {name=l18 lab=VC}
 C {devices/lab_pin.sym} 520 -220 0 1 {name=l19 lab=C2}
 C {devices/lab_pin.sym} 520 -250 0 1 {name=l20 lab=VSS}
-T {IC2 at weak inversion; small drain keeps MG's cap to VSS low} 560 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 -100 0 0 {name=MN1 l=1u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {narrow: its drain is on MG, where the mirror multiplies any cap to VSS by 8 into Cdd} 560 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -100 0 0 {name=MN1 l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -130 0 1 {name=l21 lab=VREF}
 C {devices/lab_pin.sym} 480 -100 0 0 {name=l22 lab=VC}
 C {devices/lab_pin.sym} 520 -70 0 1 {name=l23 lab=C1}
@@ -60,3 +60,20 @@ C {devices/lab_pin.sym} 600 150 0 1 {name=l28 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 700 120 0 0 {name=CW_Q3C model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} 700 90 0 1 {name=l29 lab=Q3C}
 C {devices/lab_pin.sym} 700 150 0 1 {name=l30 lab=VSS}
+T {VC clamp} 1100 -360 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -250 0 0 {name=MNC1 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -280 0 1 {name=l31 lab=VC}
+C {devices/lab_pin.sym} 1080 -250 0 0 {name=l32 lab=VC}
+C {devices/lab_pin.sym} 1120 -220 0 1 {name=l33 lab=VCM}
+C {devices/lab_pin.sym} 1120 -250 0 1 {name=l34 lab=VSS}
+T {two diodes hold VC within about 1.4 V of VREF while the kick runs,} 1160 -290 0 0 0.2 0.2 {}
+T {so MN1 and MN2 cannot lift the collectors past 1.5 V above an unlit emitter} 1160 -265 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -100 0 0 {name=MNC2 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -130 0 1 {name=l35 lab=VCM}
+C {devices/lab_pin.sym} 1080 -100 0 0 {name=l36 lab=VCM}
+C {devices/lab_pin.sym} 1120 -70 0 1 {name=l37 lab=VREF}
+C {devices/lab_pin.sym} 1120 -100 0 1 {name=l38 lab=VSS}
+T {off once settled: VC - VREF is about 0.8 V; long to keep its leakage into VREF low} 1160 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 120 0 0 {name=CW_VCM model=cparasitic C=0.5f spiceprefix=X}
+C {devices/lab_pin.sym} 800 90 0 1 {name=l39 lab=VCM}
+C {devices/lab_pin.sym} 800 150 0 1 {name=l40 lab=VSS}

@@ -12,9 +12,9 @@ R1A_GROUPS = [1, 1, 2]                # 2 U + U/2: code 8 at zero TC
 SEGMENTS = [("T3", "T2", 2), ("T2", "T1", 4), ("T1", "T0", 8), ("T0", "VSS", 16)]
 R3_UNITS = 20                         # VREF / B = 1 + R3 / R4, about 1.215
 R4_UNITS = 93                         # R3 + R4 draws about 3.4 uA from VREF
-CC_UNITS = 5                          # benches/cc_sizing.py: Cout = PSR(0) Cdd needs 9.8 pF here
+CC_UNITS = 6                          # benches/cc_sizing.py: Cout = PSR(0) Cdd needs 11.1 pF here
 CC_SIZE = "36u"
-MIRROR = dict(w="2u", l="0.8u")       # sets ro, so PSR(0) is near 46 dB
+MIRROR = dict(w="0.6u", l="1.2u")     # strong inversion (gm/Id 3.5/V) for ratio matching; PSR(0) 53 dB
 MP1_UNITS = 8
 Q2_UNITS = 8
 
@@ -49,7 +49,7 @@ def main():
     # mirror
     pmos = dict(model="sg13_hv_pmos", w=MIRROR["w"], l=MIRROR["l"])
     sheet.mos(name="MP2", x=0, y=-400, D="MG", G="MG", S="VDDA", B="VDDA", **pmos)
-    sheet.text(40, -440, "MP2 2u/0.8u: L sets ro, PSR(0) near 46 dB")
+    sheet.text(40, -440, "MP2 0.6u/1.2u: strong inversion for ratio matching, L sets ro, PSR(0) near 53 dB")
     for i in range(MP1_UNITS):
         sheet.mos(name=f"MP1_{i + 1}", x=200 + 100 * i, y=-400, D="VREF", G="MG", S="VDDA", B="VDDA", **pmos)
     sheet.text(200, -450, "MP1: eight units of MP2, IC1 + I_div = 8 IC2")

@@ -6,7 +6,7 @@ image-sensor chip on IHP SG13G2. It runs from VDDA = 3.0 to 3.6 V between
 of EN. Its output capacitor CC is sized by pole-zero cancellation: the pole
 that CC forms at VREF sits on the zero that the mirror's drain coupling puts
 into the supply-to-output gain, so the rejection stays flat at its DC value
-of about 46 dB up to tens of megahertz.
+of about 53 dB past 1 MHz.
 
 ```
         VDDA                                                   VDDD
@@ -37,28 +37,31 @@ three corners tt_27c_3v3, ss_m40c_3v0 (-40 C, 3.0 V) and ff_85c_3v6
 
 | Row | Limit | Worst (schematic) | Corner | Status |
 |---|---|---|---|---|
-| \|VREF - 1.200 V\| at code 8, typical | at most 10 mV | 0.69 mV | tt | met |
-| \|VREF - 1.200 V\| at code 8, every corner | at most 30 mV | 5.17 mV | ff | met |
-| Trim accuracy, 30 mismatch samples | at most 4 mV | 8.55 mV | tt, sample 25 | missed, pending |
-| Box-method drift after trim | at most 60 ppm/C | 14.1 ppm/C | ss | met |
-| Largest trim step | at most 6 mV | 5.25 mV | ff | met |
-| Trim range about code 8 | at least 25 mV | 34.8 mV | ss | met |
-| Least supply rejection, DC to 1 MHz | at least 38 dB | 46.1 dB | ff | met |
-| Supply rejection at 20 MHz (stretch) | at least 30 dB | 44.5 dB | ss | met |
-| Capacitance at VREF | at most 20 pF | 10.9 pF | ss | met |
-| Settling from EN | at most 10 us | 2.79 us | ss | met |
-| Settling after a 1 us ramp | at most 10 us | 2.82 us | tt | met |
+| \|VREF - 1.200 V\| at code 8, typical | at most 10 mV | 3.96 mV | tt | met |
+| \|VREF - 1.200 V\| at code 8, every corner | at most 30 mV | 11.5 mV | ff | met |
+| Trim accuracy, 30 mismatch samples | at most 4 mV | 2.56 mV | tt, sample 11 | met |
+| Box-method drift after trim | at most 60 ppm/C | 7.21 ppm/C | ss | met |
+| Drift after trim at typical (stretch) | at most 35 ppm/C | 6.39 ppm/C | tt | met |
+| Largest trim step | at most 6 mV | 5.16 mV | tt | met |
+| Trim range about code 8 | at least 25 mV | 34.5 mV | ss | met |
+| Least supply rejection, DC to 1 MHz | at least 38 dB | 53.4 dB | ff | met |
+| Supply rejection at 20 MHz (stretch) | at least 30 dB | 50.9 dB | ss | met |
+| Capacitance at VREF | at most 20 pF | 13.0 pF | ss | met |
+| Settling from EN | at most 10 us | 3.10 us | ss | met |
+| Settling after a 1 us ramp | at most 10 us | 3.08 us | tt | met |
 | Settling after a 1 ms ramp | at most 10 us | 0 us | all | met |
-| Largest HBT VCE, 1 us ramp | at most 1.5 V | 1.29 V | ss | met |
-| Enabled supply current, tt | at most 60 uA | 32.5 uA | tt | met |
-| Power-down current, ff 85 C | at most 200 nA | 27.2 nA | ff | met |
+| Largest HBT VCE, 1 us ramp | at most 1.5 V | 1.32 V | ss | met |
+| Enabled supply current, tt | at most 60 uA | 32.1 uA | tt | met |
+| Power-down current, ff 85 C | at most 200 nA | 27.0 nA | ff | met |
 | Loop phase margin | at least 45 deg | 92.2 deg | ff | met |
-| VREF after start-up from zero | at least 1.1 V | 1.195 V | ff | met |
-| Kick once the core conducts | at most 1% | 1.8e-5 % | ss | met |
-| READY after EN, 50 MHz | at most 10 us | 8.36 us | ss | met |
-| Smallest HBT VCE, settled | at least 0.4 V | 0.446 V | ff | met |
-| Largest HBT VCE, wake at 3.6 V | at most 1.5 V | 1.43 V | ss at 3.6 V | met |
-| VREF error where READY rises in a 1 ms ramp | at most 1.2 mV | 5.26 mV | ff | missed, pending |
+| VREF after start-up from zero | at least 1.1 V | 1.189 V | ff | met |
+| Kick once the core conducts | at most 1% | 1.6e-5 % | ss | met |
+| READY after EN, 50 MHz | at most 10 us | 8.50 us | ss | met |
+| Smallest HBT VCE, settled | at least 0.4 V | 0.443 V | ff | met |
+| Largest HBT VCE, wake at 3.6 V | at most 1.5 V | 1.46 V | ss at 3.6 V | met |
+| Output pole over ripple zero | 0.8 to 1.25 | 0.95 to 1.01 | all | met |
+| VDDA where CORE_OK rises, 1 ms ramp | 2.5 to 2.9 V | 2.59 to 2.80 V | all | met |
+| VREF error where READY rises in a 1 ms ramp | at most 1.2 mV | 2.67 mV | ff | missed, pending |
 
 The behavioural model, the logic's self-checking bench, reset test and
 OpenROAD flow, and the drawn core are not built yet. Every row that is not
@@ -99,7 +102,7 @@ is the typical circuit's VREF at 27 C at the code nearest 1.200 V, and every
 part takes the code whose VREF at 27 C lies nearest that target. CORE_OK
 rises only once the core conducts and VDDA has passed about 2.6 to 2.8 V, so
 READY cannot rise while the supply is still far below regulation. Note that
-during a slow supply ramp VREF still follows VDDA by about 5 mV/V until the
+during a slow supply ramp VREF still follows VDDA by about 2 mV/V until the
 ramp ends.
 
 The design notes are in doc/: the review table in doc/design_review.rst and
