@@ -63,8 +63,12 @@ three corners tt_27c_3v3, ss_m40c_3v0 (-40 C, 3.0 V) and ff_85c_3v6
 | VDDA where CORE_OK rises, 1 ms ramp | 2.5 to 2.9 V | 2.59 to 2.80 V | all | met |
 | VREF error where READY rises in a 1 ms ramp | at most 1.2 mV | 2.67 mV | ff | missed, pending |
 
-The behavioural model, the logic's self-checking bench, reset test and
-OpenROAD flow, and the drawn core are not built yet. Every row that is not
+The specification states trim accuracy, drift, rejection and settling
+after extraction. Until fb_core is drawn these rows are judged on the
+schematic core. Once it is drawn, each of them must run on the whole IP with
+fb_core's extracted netlist, wiring capacitance included, and fail if that
+netlist is missing. The behavioural model, the logic's self-checking bench,
+reset test and OpenROAD flow, and the drawn core are not built yet. Every row that is not
 met, and every part not yet built, stands in `signoff/pending` with its
 reason, and CI prints that list.
 
