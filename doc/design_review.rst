@@ -5,8 +5,9 @@ The plan was reviewed before any design work by reading it against the
 specification and the kit's model cards, working concrete cases through it
 by hand. A second reading of the revised plan added cases 11 to 16. Each
 finding below names the failing case, how serious it was, what was changed
-and the row or run that now covers it. Rows are those of
-``signoff/flaband.toml`` and its locked limits.
+and the row or run that now covers it. Figures are from the schematic, in
+the whole ``signoff run`` of commit a013033 unless a case names an earlier
+run. Rows are those of ``signoff/flaband.toml`` and its locked limits.
 
 .. list-table::
    :header-rows: 1
@@ -33,8 +34,8 @@ and the row or run that now covers it. Rows are those of
      - serious
      - Mirror ratio 8 halves the PTAT gain. Trim step 5.2 mV with a range
        of -41/+36 mV about code 8. The mirror's own mismatch turned out as
-       large as the HBTs' (see the note "Trim accuracy and mirror mismatch"), so its units
-       now run in strong inversion and the spread is 18 mV (sigma). Every
+       large as the HBTs' (see the note "Trim accuracy and mirror mismatch"),
+       so its units now run in strong inversion and the spread is 18 mV (sigma). Every
        fixed-seed sample trims to within 2.6 mV.
      - trim_accuracy (30 samples, each prints its untrimmed offset)
    * - 3

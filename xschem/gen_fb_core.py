@@ -49,7 +49,7 @@ def main():
     # mirror
     pmos = dict(model="sg13_hv_pmos", w=MIRROR["w"], l=MIRROR["l"])
     sheet.mos(name="MP2", x=0, y=-400, D="MG", G="MG", S="VDDA", B="VDDA", **pmos)
-    sheet.text(40, -440, "MP2 0.6u/1.2u: strong inversion for ratio matching, L sets ro, PSR(0) near 53 dB")
+    sheet.text(40, -440, f"MP2 {MIRROR['w']}/{MIRROR['l']}: strong inversion for ratio matching, L sets ro, PSR(0) near 53 dB")
     for i in range(MP1_UNITS):
         sheet.mos(name=f"MP1_{i + 1}", x=200 + 100 * i, y=-400, D="VREF", G="MG", S="VDDA", B="VDDA", **pmos)
     sheet.text(200, -450, "MP1: eight units of MP2, IC1 + I_div = 8 IC2")

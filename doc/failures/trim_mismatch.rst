@@ -21,3 +21,7 @@ took MN2's drain capacitance off MG, where the mirror multiplies it by 8,
 and Cdd fell from 72 fF to 33 fF, so Cout needs 16 pF (CC of six units).
 With this core the typical part trims to code 9, nine steps above code 0,
 and every sample lands within 4 mV of the trimmed typical output.
+
+Every figure here is from the schematic: the trim_mc bench in whole
+sign-off runs before and after the change, and single-kind mismatch runs
+of the same 30 seeds at code 8.

@@ -11,3 +11,6 @@ lifts C2 to VC less a threshold with E2 near 0 V.
 Two diode-connected sg13_hv NMOS devices from VC to VREF now clamp VC at
 about 1.4 V above VREF during the kick. Once settled, VC sits about 0.8 V
 above VREF and the clamp is off. The same wake gives 1.46 V.
+
+Both figures are from the schematic, in the wake bench of whole sign-off
+runs before and after the clamp.

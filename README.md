@@ -31,7 +31,8 @@ of about 53 dB past 1 MHz.
 ## Results
 
 Every figure below comes from one whole run of `signoff run
-signoff/flaband.toml` on the schematic (no layout is drawn yet), over the
+signoff/flaband.toml` by `.ci/run` on a clean clone of commit a013033, on
+the schematic (no layout is drawn yet), over the
 three corners tt_27c_3v3, ss_m40c_3v0 (-40 C, 3.0 V) and ff_85c_3v6
 (85 C, 3.6 V). The worst corner is given.
 
@@ -68,9 +69,9 @@ after extraction. Until fb_core is drawn these rows are judged on the
 schematic core. Once it is drawn, each of them must run on the whole IP with
 fb_core's extracted netlist, wiring capacitance included, and fail if that
 netlist is missing. The behavioural model, the logic's self-checking bench,
-reset test and OpenROAD flow, and the drawn core are not built yet. Every row that is not
-met, and every part not yet built, stands in `signoff/pending` with its
-reason, and CI prints that list.
+reset test and OpenROAD flow, and the drawn core are not built yet. Every
+row that is not met, and every part not yet built, stands in
+`signoff/pending` with its reason, and CI prints that list.
 
 ## Blocks
 
@@ -111,7 +112,8 @@ ramp ends.
 
 The design notes are in doc/: the review table in doc/design_review.rst and
 one note for each design failure met on the way in doc/failures/.
-doc/rejection_cc.png shows the rejection with and without CC.
+doc/rejection_cc.png shows the rejection with and without CC, from the
+schematic at tt (the cc_sizing bench, by `make plots`).
 
 ## Set-up and tests
 
