@@ -14,3 +14,6 @@ simulator options gives every node a 1 Tohm path to ground, which stopped a
 NaN in the first Newton step at -40 C. The shunts add well under 1 nA over
 the whole IP. Start-up is still proven only by transients from zero: the
 startup, ramp, wake and top benches.
+
+The shunt current is an estimate from the node count of the schematic
+netlist at 1.32 V or less per node.

@@ -10,3 +10,6 @@ matrix.
 We set ``selft=0`` on every npn13G2 (fb_core and the replica diode in
 fb_cascode). Self-heating in this core is small: about 0.16 K at Q1 and about
 1 mV at VREF in the typical operating point, which the trim absorbs.
+
+Both figures are from the schematic, from typical operating points of the
+whole IP with and without self-heating.

@@ -11,3 +11,6 @@ fb_ls is now ratioed and holds no state. A 0.8 uA pull-up of four long
 PMOS devices lifts X, and MN1 pulls it down while IN is high. With IN low,
 VDDD absent included, the output is in power-down within about 30 ns. The
 pull-up only draws current while the core is enabled.
+
+The figures are from the schematic: the current bench at tt_27c_3v3 and
+the fb_ls_tb bench at all three corners.

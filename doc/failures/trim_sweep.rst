@@ -10,3 +10,5 @@ its tolerances before it had settled. A fresh operating point at codes 8 and
 
 The bench now takes a fresh operating point for every code, which gives
 steps of 4.9 to 5.2 mV at typical.
+
+All figures here are from the schematic trim bench at tt_27c_3v3.
