@@ -14,7 +14,7 @@ from flaband import spice  # noqa: E402
 from flaband.measure import MeasureError, load_columns, rejection_db  # noqa: E402
 
 LOAD_F = 5e-12
-CC_UNIT_F = 1.95e-12        # cap_cmim 36 um x 36 um
+CC_UNIT_F = 1.355e-12       # cap_cmim 30 um x 30 um
 MID_HZ = 1e5                # below the ripple zero and far below the gate and base poles
 
 

@@ -29,7 +29,7 @@ XCW_T0 T0 VSS cparasitic C=2f
 
 * Guides every operating point to the conducting state. A cold .op of the whole IP
 * otherwise fails or lands in the zero-current state. Start-up itself is proven by transients.
-.nodeset v(MG)=2.4 v(VC)=1.83 v(VREF)=1.2 v(B)=0.99 v(C1)=0.89 v(C2)=0.89
+.nodeset v(MG)=1.71 v(VC)=2.14 v(VREF)=1.2 v(B)=0.99 v(C1)=0.9 v(C2)=0.9
 .nodeset v(EN_HV)={vdd} v(ENB_HV)=0 v(CORE_OK_HV)={vdd}
 
 .ends flaband_probe

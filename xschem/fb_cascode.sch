@@ -12,13 +12,13 @@ C {devices/iopin.sym} -300 -220 0 0 {name=p5 lab=C1}
 C {devices/iopin.sym} -300 -200 0 0 {name=p6 lab=C2}
 C {devices/iopin.sym} -300 -180 0 0 {name=p7 lab=VC}
 T {VC replica leg} 0 -360 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -250 0 0 {name=MP3 l=1.2u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -250 0 0 {name=MP3 l=2.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -220 0 1 {name=l1 lab=VC}
 C {devices/lab_pin.sym} -20 -250 0 0 {name=l2 lab=MG}
 C {devices/lab_pin.sym} 20 -280 0 1 {name=l3 lab=VDDA}
 C {devices/lab_pin.sym} 20 -250 0 1 {name=l4 lab=VDDA}
-T {one mirror unit: IC2, about 2.9 uA} 60 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=MN3 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {one mirror unit: IC2, about 3.4 uA} 60 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=MN3 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l5 lab=VC}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l6 lab=VC}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l7 lab=RT}
@@ -38,13 +38,13 @@ C {devices/lab_pin.sym} 20 270 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 20 240 0 1 {name=l16 lab=VSS}
 T {diode npn13G2: tracks VBE1 over temperature; self-heating off, as in fb_core} 60 220 0 0 0.2 0.2 {}
 T {collector cascodes} 500 -360 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 -250 0 0 {name=MN2 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -250 0 0 {name=MN2 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -280 0 1 {name=l17 lab=MG}
 C {devices/lab_pin.sym} 480 -250 0 0 {name=l18 lab=VC}
 C {devices/lab_pin.sym} 520 -220 0 1 {name=l19 lab=C2}
 C {devices/lab_pin.sym} 520 -250 0 1 {name=l20 lab=VSS}
-T {narrow: its drain is on MG, where the mirror multiplies any cap to VSS by 8 into Cdd} 560 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 -100 0 0 {name=MN1 l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {minimum width: its drain is on MG, where the mirror copies any cap to VSS eight times into Cdd} 560 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -100 0 0 {name=MN1 l=1u w=2.4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -130 0 1 {name=l21 lab=VREF}
 C {devices/lab_pin.sym} 480 -100 0 0 {name=l22 lab=VC}
 C {devices/lab_pin.sym} 520 -70 0 1 {name=l23 lab=C1}

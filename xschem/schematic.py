@@ -54,8 +54,8 @@ class Sheet:
     def cmim(self, name, x, y, size, **nets):
         self.device("cap_cmim", name, x, y, f"model=cap_cmim w={size} l={size} m=1 spiceprefix=X", **nets)
 
-    def wire_load(self, name, x, y, net, femto):
-        self.device("cap_cpara", name, x, y, f"model=cparasitic C={femto}f spiceprefix=X", P=net, M="VSS")
+    def wire_load(self, name, x, y, net, femto, other="VSS"):
+        self.device("cap_cpara", name, x, y, f"model=cparasitic C={femto}f spiceprefix=X", P=net, M=other)
 
     def write(self, path):
         Path(path).write_text("\n".join(self.lines) + "\n")
