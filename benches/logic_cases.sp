@@ -1,4 +1,4 @@
-Flaband control logic: reset release code and stale wake count
+* Flaband control logic: trim latch codes and stale wake count
 
 .include $ROOT/spice/flaband_ctrl.spice
 
@@ -9,22 +9,32 @@ Flaband control logic: reset release code and stale wake count
 .param period = 20n
 .param edge = 200p
 .param t_release = 200n
-.param t_trim_change = {t_release + 50n}
 .param t_read = {t_release + 200n}
 .param t_ok_first = {t_release + 500n}
+.param t_trim_change = {t_ok_first + 100n}
+.param t_hold = {t_trim_change + 200n}
 .param t_stop = {period * ceil((t_ok_first + (wake_cycles + 2) * period + 1u) / period)}
 .param t_ok_drop = {t_stop + 100n}
 .param t_wake = {t_stop + 2u}
 .param t_ok_second = {t_wake + 2u}
-.param t_end = {t_ok_second + (wake_cycles + 2) * period + 1u}
+.param t_down = {t_ok_second + (wake_cycles + 2) * period + 1u}
+.param t_up = {t_down + 1u}
+.param t_ok_last = {t_up + 3u}
+.param t_end = {t_ok_last + 1u}
 .csparam wake_s = {wake_cycles * period}
 .csparam read_s = {t_read}
+.csparam hold_s = {t_hold}
+.csparam end_s = {t_end}
+.csparam down_s = {t_down}
 .csparam stop_s = {t_stop}
 .csparam wake_on_s = {t_wake}
 .csparam half_vddd = {vddd / 2}
 
 * Supply
-vvddd VDDD 0 {vddd}
+* VDDD falls at t_down and comes back last, from t_up to t_up + 1 us, with EN,
+* RST_N and TRIM3 following it as if tied to it, so every tied pin crosses its
+* threshold at the same instant.
+vvddd VDDD 0 pwl(0 {vddd} {t_down} {vddd} {t_down + 100n} 0 {t_up} 0 {t_up + 1u} {vddd})
 vvss VSS 0 0
 
 * Clock, 50 MHz
@@ -36,24 +46,28 @@ vclk_second clk_src clk_mid pulse(0 {vddd} {t_ok_second} {edge} {edge} {period /
 rclk clk_src CLK 1k
 
 * Reset, enable and trim
-vrst rst_src 0 pwl(0 0 {t_release} 0 {t_release + edge} {vddd})
+vrst rst_src 0 pwl(0 0 {t_release} 0 {t_release + edge} {vddd} {t_down} {vddd} {t_down + 100n} 0
++ {t_up} 0 {t_up + 1u} {vddd})
 rrst rst_src RST_N 1k
-ven en_src 0 pwl(0 {vddd} {t_stop} {vddd} {t_stop + edge} 0 {t_wake} 0 {t_wake + edge} {vddd})
+ven en_src 0 pwl(0 {vddd} {t_stop} {vddd} {t_stop + edge} 0 {t_wake} 0 {t_wake + edge} {vddd}
++ {t_down} {vddd} {t_down + 100n} 0 {t_up} 0 {t_up + 1u} {vddd})
 ren en_src EN 1k
 
-* Trim goes from 14 to 5 while the core is on, then to 9 in power-down
-vtrim3 trim3_src 0 pwl(0 {vddd} {t_trim_change} {vddd} {t_trim_change + edge} 0 {t_ok_drop} 0 {t_ok_drop + edge} {vddd})
+* Trim goes from 14 to 5 once the core is up, then to 9 in power-down, and is 8
+* with TRIM3 tied to VDDD when VDDD comes back
+vtrim3 trim3_src 0 pwl(0 {vddd} {t_trim_change} {vddd} {t_trim_change + edge} 0 {t_ok_drop} 0 {t_ok_drop + edge} {vddd}
++ {t_down} {vddd} {t_down + 100n} 0 {t_up} 0 {t_up + 1u} {vddd})
 vtrim2 trim2_src 0 pwl(0 {vddd} {t_trim_change} {vddd} {t_trim_change + edge} {vddd} {t_ok_drop} {vddd} {t_ok_drop + edge} 0)
 vtrim1 trim1_src 0 pwl(0 {vddd} {t_trim_change} {vddd} {t_trim_change + edge} 0)
-vtrim0 trim0_src 0 pwl(0 0 {t_trim_change} 0 {t_trim_change + edge} {vddd})
+vtrim0 trim0_src 0 pwl(0 0 {t_trim_change} 0 {t_trim_change + edge} {vddd} {t_ok_drop} {vddd} {t_ok_drop + edge} 0)
 rtrim3 trim3_src TRIM3 1k
 rtrim2 trim2_src TRIM2 1k
 rtrim1 trim1_src TRIM1 1k
 rtrim0 trim0_src TRIM0 1k
 
-* CORE_OK stand-in, 10 ns RC
+* CORE_OK stand-in, 10 ns RC; after VDDD comes back it follows 2 us later, as the core wakes
 vok ok_src 0 pwl(0 0 {t_ok_first} 0 {t_ok_first + edge} {vddd} {t_ok_drop} {vddd} {t_ok_drop + edge} 0
-+ {t_ok_second} 0 {t_ok_second + edge} {vddd})
++ {t_ok_second} 0 {t_ok_second + edge} {vddd} {t_down} {vddd} {t_down + 100n} 0 {t_ok_last} 0 {t_ok_last + edge} {vddd})
 rok ok_src CORE_OK 1k
 cok CORE_OK 0 10p
 
@@ -77,14 +91,17 @@ cready READY 0 20f
 set num_threads=1
 run
 
-* Reset release code
-* A bit reads as 1 only if its pin stays above half VDDD over the whole window.
+* Latched codes
+* A bit reads as 1 only if its pin stays above half VDDD over the whole window:
+* after RST_N rises with EN high, after TRIM changes with the core up, and at
+* the end of the VDDD-last case.
+define bit(pin, window) vecmin((pin gt half_vddd) * window + (1 - window))
 let read_window = (time ge read_s) * (time lt (read_s + 50n))
-let code_bit3 = vecmin((v(TRIMQ3) gt half_vddd) * read_window + (1 - read_window))
-let code_bit2 = vecmin((v(TRIMQ2) gt half_vddd) * read_window + (1 - read_window))
-let code_bit1 = vecmin((v(TRIMQ1) gt half_vddd) * read_window + (1 - read_window))
-let code_bit0 = vecmin((v(TRIMQ0) gt half_vddd) * read_window + (1 - read_window))
-let reset_release_code = 8 * code_bit3 + 4 * code_bit2 + 2 * code_bit1 + code_bit0
+let hold_window = (time ge hold_s) * (time lt (hold_s + 50n))
+let last_window = time ge (end_s - 50n)
+let reset_release_code = 8 * bit(v(TRIMQ3), read_window) + 4 * bit(v(TRIMQ2), read_window) + 2 * bit(v(TRIMQ1), read_window) + bit(v(TRIMQ0), read_window)
+let held_code = 8 * bit(v(TRIMQ3), hold_window) + 4 * bit(v(TRIMQ2), hold_window) + 2 * bit(v(TRIMQ1), hold_window) + bit(v(TRIMQ0), hold_window)
+let vddd_last_code = 8 * bit(v(TRIMQ3), last_window) + 4 * bit(v(TRIMQ2), last_window) + 2 * bit(v(TRIMQ1), last_window) + bit(v(TRIMQ0), last_window)
 
 * Wake times
 * Crossings are taken from the samples, with -1 standing for none, so that no
@@ -93,7 +110,7 @@ let ready_high = v(READY) gt half_vddd
 let ok_high = v(CORE_OK) gt half_vddd
 let never = 1
 let first_window = time lt stop_s
-let second_window = time ge wake_on_s
+let second_window = (time ge wake_on_s) * (time lt down_s)
 let first_ok = vecmin(time * first_window * ok_high + never * (1 - first_window * ok_high))
 let first_ready = vecmin(time * first_window * ready_high + never * (1 - first_window * ready_high))
 let second_ok = vecmin(time * second_window * ok_high + never * (1 - second_window * ok_high))
@@ -113,9 +130,11 @@ end
 let early_window = second_window * (time lt (second_ok + wake_s))
 let ready_early = vecmax(early_window * ready_high)
 
-let failures = (reset_release_code ne 14) + ready_early + (stale_ready_ns lt wake_s * 1e9)
+let failures = (reset_release_code ne 14) + (held_code ne 14) + (vddd_last_code ne 8) + ready_early + (stale_ready_ns lt wake_s * 1e9)
 
 print reset_release_code
+print held_code
+print vddd_last_code
 print fresh_ready_ns
 print stale_ready_ns
 print ready_early

@@ -1,5 +1,6 @@
 * Flaband supply ramp with EN high and no clock, code 8, every node at zero
 .include $ROOT/spice/flaband.spice
+.include $ROOT/benches/probes.inc
 
 .param t_end = {t_ramp + 15u}
 .csparam t_ramp_s = {t_ramp}
@@ -18,22 +19,13 @@ Xdut vdda vddd 0 vref en t3 t2 t1 t0 core_ok flaband
 Cload vref 0 5p
 Cok core_ok 0 5f
 
+* Trapezoidal integration stopped a 1 us ramp at ff, -40 C and 3.6 V.
+.options method=gear
 .control
 set num_threads=1
 set wr_singlescale
-save vref core_ok xdut.xip.c1 xdut.xip.xcore.e xdut.xip.c2 xdut.xip.xcore.e2 xdut.xip.xcascode.q3c
+save vref core_ok vdda vddd vce_max vce_min kick mg_over run
 tran $&step_s $&t_end_s 0 $&step_s
-
-* largest and smallest collector-emitter voltage of Q1, Q2 and Q3
-let vce1 = v(xdut.xip.c1) - v(xdut.xip.xcore.e)
-let vce2 = v(xdut.xip.c2) - v(xdut.xip.xcore.e2)
-let vce3 = v(xdut.xip.xcascode.q3c)
-let upper = (vce1 + vce2 + abs(vce1 - vce2)) / 2
-let vce_max = (upper + vce3 + abs(upper - vce3)) / 2
-let lower = (vce1 + vce2 - abs(vce1 - vce2)) / 2
-let vce_min = (lower + vce3 - abs(lower - vce3)) / 2
-let output = v(vref)
-let ok = v(core_ok)
-wrdata ramp.txt output vce_max vce_min ok
+wrdata ramp.txt v(vref) v(vce_max) v(vce_min) v(core_ok) v(vdda) v(vddd) v(kick) v(mg_over) v(run)
 echo $&t_ramp_s > start.txt
 .endc

@@ -169,3 +169,28 @@ def unity_frequency(frequency, loop_gain):
     m0, m1 = np.log10(magnitude[k - 1]), np.log10(magnitude[k])
     fraction = m0 / (m0 - m1)
     return float(10 ** (np.log10(frequency[k - 1]) + fraction * np.log10(frequency[k] / frequency[k - 1])))
+
+
+def falling_crossings(time, value, threshold):
+    """Times where `value` falls through `threshold`, a number or a curve of the same length.
+
+    Each crossing is interpolated between the samples on either side.
+    """
+    time, value = _curve(time, value)
+    threshold = np.broadcast_to(np.asarray(threshold, dtype=float), value.shape)
+    if not np.all(np.isfinite(threshold)):
+        raise MeasureError("nan or inf in the threshold")
+    above = value - threshold
+    edges = np.nonzero((above[:-1] >= 0) & (above[1:] < 0))[0]
+    fraction = above[edges] / (above[edges] - above[edges + 1])
+    return time[edges] + fraction * (time[edges + 1] - time[edges])
+
+
+def high_while(flag, threshold, condition):
+    """True where `flag` lies above `threshold` at any sample at which `condition` holds."""
+    flag = np.asarray(flag, dtype=float)
+    threshold = np.broadcast_to(np.asarray(threshold, dtype=float), flag.shape)
+    condition = np.asarray(condition, dtype=bool)
+    if condition.shape != flag.shape:
+        raise MeasureError("flag and condition differ in length")
+    return bool(np.any((flag > threshold) & condition))

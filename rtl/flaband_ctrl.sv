@@ -1,9 +1,11 @@
 `timescale 1ns / 1ps
 
 // Enable, trim latch and wake-up timer of the Flaband reference. The core is
-// enabled straight from en and rst_n, with no clock, and the trim code is held
-// in a latch that closes while the core is on. READY rises once core_ok has
-// been seen for WAKE_CYCLES clocks and drops at once with en, rst_n or core_ok.
+// enabled straight from en and rst_n, with no clock. The trim latch follows
+// trim until the enabled core reports core_ok, so a code on pins that rise
+// with VDDD is taken even when en rises at the same instant. READY rises once
+// core_ok has been seen for WAKE_CYCLES clocks and drops at once with en,
+// rst_n or core_ok.
 module flaband_ctrl #(
     parameter int WAKE_CYCLES = 350
 ) (
@@ -34,15 +36,16 @@ module flaband_ctrl #(
   // Core enable
   assign core_en = en & rst_n;
 
-  // Trim latch, open while the core is off
+  // Enabled core up
+  assign clear_n = core_en & core_ok;
+
+  // Trim latch, open until the enabled core is up
   always_latch
-    if (!core_en) trim_q = trim;
+    if (!clear_n) trim_q = trim;
 
   // core_ok synchroniser
   // The pair is a reset synchroniser: core_ok and core_en clear it at once,
   // and it releases two clocks after both are high.
-  assign clear_n = core_en & core_ok;
-
   always_ff @(posedge clk or negedge clear_n)
     if (!clear_n) ok_sync <= 2'b00;
     else          ok_sync <= {ok_sync[0], 1'b1};

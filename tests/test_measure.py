@@ -4,9 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from flaband.measure import (MeasureError, box_drift_ppm, least_rejection_db, load_columns,
-                             phase_margin_deg, rejection_at_db, rejection_db, settling_time,
-                             tian_loop_gain, unity_frequency)
+from flaband.measure import (MeasureError, box_drift_ppm, falling_crossings, high_while,
+                             least_rejection_db, load_columns, phase_margin_deg, rejection_at_db,
+                             rejection_db, settling_time, tian_loop_gain, unity_frequency)
 
 CASES = Path(__file__).parent / "cases"
 TEMPERATURE = np.linspace(-40, 85, 126)
@@ -194,3 +194,46 @@ def test_empty_waveforms_fail():
         box_drift_ppm([], [])
     with pytest.raises(MeasureError):
         phase_margin_deg([], [])
+
+
+# crossings and flags
+
+def test_falling_crossings_of_a_known_square_wave():
+    time = np.linspace(0, 10, 1001)
+    wave = np.where((time % 4) < 2, 1.0, 0.0)
+    edges = falling_crossings(time, wave, 0.5)
+    assert edges == pytest.approx([1.995, 5.995, 9.995], abs=1e-9)
+
+
+def test_falling_crossings_skip_rising_edges_and_follow_a_moving_threshold():
+    time = np.linspace(0, 1, 101)
+    ramp = time * 3.0
+    kick = np.where(time < 0.6, ramp, 0.0)
+    edges = falling_crossings(time, kick, ramp / 2)
+    assert len(edges) == 1
+    # 1.77 above a threshold of 0.885 at 0.59, then 0.9 below it at 0.60
+    assert edges[0] == pytest.approx(0.59 + 0.01 * 0.885 / 1.785, abs=1e-9)
+    assert len(falling_crossings(time, 1 - kick, 0.5)) == 1
+
+
+def test_falling_crossings_of_a_flat_signal_are_none():
+    time = np.linspace(0, 1, 11)
+    assert len(falling_crossings(time, np.ones(11), 0.5)) == 0
+
+
+def test_falling_crossings_refuse_a_garbled_threshold():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError):
+        falling_crossings(time, np.ones(11), np.full(11, np.nan))
+
+
+def test_high_while_sees_a_flag_only_under_its_condition():
+    flag = np.array([0, 1, 1, 0, 0])
+    assert high_while(flag, 0.5, np.array([1, 0, 0, 1, 1], dtype=bool)) is False
+    assert high_while(flag, 0.5, np.array([0, 0, 1, 0, 0], dtype=bool)) is True
+    assert high_while(flag, np.array([2, 2, 0.5, 2, 2]), np.ones(5, dtype=bool)) is True
+
+
+def test_high_while_refuses_unequal_lengths():
+    with pytest.raises(MeasureError):
+        high_while(np.ones(3), 0.5, np.ones(4, dtype=bool))

@@ -60,20 +60,3 @@ C {devices/lab_pin.sym} 600 150 0 1 {name=l28 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 700 120 0 0 {name=CW_Q3C model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} 700 90 0 1 {name=l29 lab=Q3C}
 C {devices/lab_pin.sym} 700 150 0 1 {name=l30 lab=VSS}
-T {VC clamp} 1100 -360 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -250 0 0 {name=MNC1 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 -280 0 1 {name=l31 lab=VC}
-C {devices/lab_pin.sym} 1080 -250 0 0 {name=l32 lab=VC}
-C {devices/lab_pin.sym} 1120 -220 0 1 {name=l33 lab=VCM}
-C {devices/lab_pin.sym} 1120 -250 0 1 {name=l34 lab=VSS}
-T {two diodes hold VC within about 1.4 V of VREF while the kick runs,} 1160 -290 0 0 0.2 0.2 {}
-T {so MN1 and MN2 cannot lift the collectors past 1.5 V above an unlit emitter} 1160 -265 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -100 0 0 {name=MNC2 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 -130 0 1 {name=l35 lab=VCM}
-C {devices/lab_pin.sym} 1080 -100 0 0 {name=l36 lab=VCM}
-C {devices/lab_pin.sym} 1120 -70 0 1 {name=l37 lab=VREF}
-C {devices/lab_pin.sym} 1120 -100 0 1 {name=l38 lab=VSS}
-T {off once settled: VC - VREF is about 0.8 V; long to keep its leakage into VREF low} 1160 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 120 0 0 {name=CW_VCM model=cparasitic C=0.5f spiceprefix=X}
-C {devices/lab_pin.sym} 800 90 0 1 {name=l39 lab=VCM}
-C {devices/lab_pin.sym} 800 150 0 1 {name=l40 lab=VSS}

@@ -9,6 +9,7 @@ PINS = {
     "sg13_lv_nmos": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
     "npn13G2": {"C": (20, -30), "B": (-20, 0), "E": (20, 30), "S": (20, 0)},
     "rppd": {"P": (0, -30), "M": (0, 30)},
+    "rhigh": {"P": (0, -30), "M": (0, 30)},
     "cap_cmim": {"P": (0, -30), "M": (0, 30)},
     "cap_cpara": {"P": (0, -30), "M": (0, 30)},
 }
@@ -30,8 +31,8 @@ class Sheet:
         self.labels += 1
         self.lines.append(f"C {{devices/lab_pin.sym}} {x} {y} 0 0 {{name=l{self.labels} lab={net}}}")
 
-    def text(self, x, y, words):
-        self.lines.append(f"T {{{words}}} {x} {y} 0 0 0.2 0.2 {{}}")
+    def text(self, x, y, words, size=0.2):
+        self.lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
 
     def device(self, symbol, name, x, y, attributes, **nets):
         self.lines.append(f"C {{sg13g2_pr/{symbol}.sym}} {x} {y} 0 0 {{name={name} {attributes}}}")
@@ -50,6 +51,9 @@ class Sheet:
 
     def rppd(self, name, x, y, w, l, **nets):
         self.device("rppd", name, x, y, f"w={w} l={l} model=rppd body=VSS spiceprefix=X b=0 m=1", **nets)
+
+    def rhigh(self, name, x, y, w, l, **nets):
+        self.device("rhigh", name, x, y, f"w={w} l={l} model=rhigh body=VSS spiceprefix=X b=0 m=1", **nets)
 
     def cmim(self, name, x, y, size, **nets):
         self.device("cap_cmim", name, x, y, f"model=cap_cmim w={size} l={size} m=1 spiceprefix=X", **nets)
