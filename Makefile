@@ -2,6 +2,8 @@
 PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
 export PDK_ROOT PDK
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
@@ -35,7 +37,7 @@ $(RTL_VVP): rtl/flaband_ctrl.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_27c_3v3
 
-test: netlists rtl
+test: netlists rtl gds extracted
 	python3 -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	  echo "signoff/pending:"; cat signoff/pending; exit $$status
@@ -50,3 +52,34 @@ run: netlists rtl
 plots: netlists rtl
 	signoff sim signoff/flaband.toml cc_sizing --corner $(TYPICAL) --out build/plots/cc_sizing
 	python3 -m flaband.plots rejection build/plots/cc_sizing doc/rejection_cc.png
+
+# drawn core: Magic runs the script in a fresh folder, since `load` would pick up any
+# stale fb_core.mag there, then the rppd strips get their EXTBlock
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+CORE_GDS := build/gds/fb_core.gds
+MAGIC_DIR := build/gds/magic
+
+.PHONY: gds layout-png
+
+gds:
+	@rm -rf $(MAGIC_DIR) && mkdir -p $(MAGIC_DIR)
+	cd $(MAGIC_DIR) && FB_CORE_GDS=fb_core_magic.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(abspath layout/fb_core.tcl) < /dev/null > magic.log 2>&1
+	@! grep -H 'Error' $(MAGIC_DIR)/magic.log
+	@test -s $(MAGIC_DIR)/fb_core_magic.gds
+	$(PYTHON_EXE) layout/add_extblock.py $(MAGIC_DIR)/fb_core_magic.gds $(CORE_GDS)
+
+layout-png: gds
+	$(PYTHON_EXE) layout/render_png.py $(CORE_GDS) doc/fb_core_layout.png
+
+# fb_core's extracted netlist with the schematic's HBT settings, which the whole
+# IP simulates in place of the schematic
+.PHONY: extracted
+extracted: gds netlists
+	signoff extract signoff/fb_core.toml fb_core
+	python3 layout/extracted_model.py build/extracted/fb_core.spice build/extracted_model/fb_core.spice
+
+# short benches at the crossings of the specification's ranges, outside CI
+.PHONY: crossings
+crossings: netlists rtl extracted
+	python3 -m flaband.crossings doc/crossings.rst

@@ -30,7 +30,8 @@ def at(frequency, values, hertz):
 
 def without_cc(netlist, folder):
     text = Path(netlist).read_text()
-    stripped, count = re.subn(r"^XCC_\d+ .*\n", "", text, flags=re.M)
+    # CC is the only cap_cmim in the IP, named CC_n in the schematic and renumbered when extracted
+    stripped, count = re.subn(r"^X\S+ .*\bcap_cmim\b.*\n", "", text, flags=re.M)
     if count == 0:
         raise MeasureError(f"{netlist}: no CC units to remove")
     path = folder / "cells_without_cc.spice"
@@ -72,7 +73,7 @@ def main():
     cout_needed = psr0 * cdd
     cc_needed = cout_needed - c_bare
     print(f"gm_us = {gm * 1e6:.4g}")
-    print(f"ro_mohm = {ro / 1e6:.4g}")
+    print(f"ro_megohm = {ro / 1e6:.4g}")
     print(f"psr0_db = {20 * math.log10(psr0):.4g}")
     print(f"cdd_ff = {cdd * 1e15:.4g}")
     print(f"zero_khz = {1 / (2 * math.pi * ro * cdd) / 1e3:.4g}")

@@ -311,14 +311,44 @@ def figure(value):
     return f"{value:.3f}"
 
 
+def netlist_ports(path, name):
+    """Port names of subcircuit `name` in a SPICE netlist, continuation lines included."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CheckError(f"cannot read {path}: {error}") from error
+    lines = text.replace("\n+", " ").splitlines()
+    for line in lines:
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == name:
+            return [field for field in fields[2:] if "=" not in field]
+    raise CheckError(f"{path} has no subcircuit {name}")
+
+
+def labels(layout, cell):
+    """Text labels anywhere in the top cell's own shapes."""
+    found = set()
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each(db.Shapes.STexts):
+            found.add(shape.text.string)
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure LU.b and the wide-line metal spacing rules.")
     parser.add_argument("gds", help="GDS of the drawn core")
     parser.add_argument("--top", help="cell to check (default: the single top cell)")
+    parser.add_argument("--netlist", help="netlist whose subcircuit of the top cell's name must "
+                        "have every port labelled in the GDS")
     arguments = parser.parse_args(argv)
 
     try:
         layout, cell = load(arguments.gds, arguments.top)
+        if arguments.netlist:
+            ports = netlist_ports(arguments.netlist, cell.name)
+            missing = sorted(set(ports) - labels(layout, cell))
+            if missing:
+                raise CheckError(f"ports with no label in {cell.name}: {', '.join(missing)}")
         lub_max, lub_violations = latchup(layout, cell)
         counts, margin = wide_spacing(layout, cell)
     except CheckError as error:
@@ -330,6 +360,8 @@ def main(argv=None):
         margin = NO_PAIR_MARGIN_UM
 
     figures = [("lub_max_um", lub_max), ("lub_violations", lub_violations)]
+    if arguments.netlist:
+        figures.append(("labelled_ports", len(ports)))
     figures += [(f"{name}_wide_space_violations", count) for name, count in counts.items()]
     figures += [("wide_space_violations", sum(counts.values())),
                 ("wide_space_min_margin_um", margin)]

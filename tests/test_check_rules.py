@@ -308,3 +308,46 @@ def test_chosen_top_cell_is_checked(tmp_path):
 
 def test_unknown_top_cell_fails(tmp_path):
     assert_fails(run(two_top_cells(tmp_path / "two.gds"), "--top", "nokit_core"))
+
+
+# ports against a netlist
+
+def labelled_gds(path, names):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("fb_core")
+    tie_index = layout.layer(*ACTIV)
+    cell.shapes(layout.layer(*PSD)).insert(db.DBox(0, 0, 1, 1))
+    cell.shapes(tie_index).insert(db.DBox(0, 0, 1, 1))
+    metal = layout.layer(*METAL2)
+    for number, name in enumerate(names):
+        cell.shapes(metal).insert(db.DText(name, db.DTrans(db.DVector(2.0 * number, 5.0))))
+    layout.write(str(path))
+    return path
+
+
+def test_every_netlist_port_labelled(tmp_path):
+    gds = labelled_gds(tmp_path / "ports.gds", ["VDDA", "VSS", "VREF"])
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(".subckt other A B\n.ends\n.subckt fb_core VDDA VSS\n+ VREF\n.ends\n")
+    result = run(gds, "--netlist", netlist)
+    assert result.returncode == 0, result.stderr
+    assert "labelled_ports = 3" in result.stdout
+
+
+def test_a_port_without_label_fails(tmp_path):
+    gds = labelled_gds(tmp_path / "ports.gds", ["VDDA", "VSS"])
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(".subckt fb_core VDDA VSS VREF\n.ends\n")
+    result = run(gds, "--netlist", netlist)
+    assert result.returncode != 0
+    assert "VREF" in result.stderr
+    assert result.stdout == ""
+
+
+def test_a_netlist_without_the_cell_fails(tmp_path):
+    gds = labelled_gds(tmp_path / "ports.gds", ["VDDA"])
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(".subckt fb_cascode VDDA\n.ends\n")
+    assert run(gds, "--netlist", netlist).returncode != 0
+    assert run(gds, "--netlist", tmp_path / "missing.spice").returncode != 0
