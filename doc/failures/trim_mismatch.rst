@@ -25,3 +25,24 @@ and every sample lands within 4 mV of the trimmed typical output.
 Every figure here is from the schematic: the trim_mc bench in whole
 sign-off runs before and after the change, and single-kind mismatch runs
 of the same 30 seeds at code 8.
+
+Attempt 2 followed a review that found the untrimmed spread at 13.5 to 15.4
+mV (sigma) over three draws of 30 samples, with the typical part trimming to
+code 9 and so only about two sigma of upward range left. One sample of
+another draw needed code 15 with 0.04 mV to spare.
+
+The mirror's ratio error goes as 1/L in strong inversion, so its units went
+to 0.6u/2.4u. In 30-sample runs with only the MOS mismatch sections, the
+mirror's share fell from 8.0 to 4.1 mV; the npn13G2 share is 12.9 mV and is
+set by the kit's 10% per instance and the one-against-eight core. The longer
+mirror raised PSR(0) to 59 dB, and so the output capacitor that cancels the
+zero, but narrower cascodes and MG wired over VDDA keep Cdd and CC within
+their budgets. R2 went from eleven to ten units, which raised the step to
+5.8 mV, and R1a to 2 U + U/4 with R4 of 96 units put the zero-TC level on
+code 8 at 1.2008 V.
+
+The trim_mc bench at tt with the first extracted fb_core then gave a sigma
+of 13.9 mV, offsets from -26.3 to +30.6 mV, and a mean plus or minus three
+sigma of -38.7 and +44.4 mV, inside the 39.4 mV upward and 45.5 mV downward
+ranges of the typical part. The margin is thin, so the row trim_spread keeps
+it.
