@@ -9,6 +9,14 @@ and the row or run that now covers it. Figures are from the schematic, in
 the whole ``signoff run`` of commit a013033 unless a case names an earlier
 run. Rows are those of ``signoff/flaband.toml`` and its locked limits.
 
+Cases 17 to 24 come from a review of the landed design, which ran its
+benches at the crossings of the ranges and through fast ramps and power
+sequences. Their figures before the fix are that review's, and after it
+they are from the benches named, with the first extracted fb_core. The
+start-up and the trim latch changed the architecture, so the changed parts
+went to a reviewer who had no part in them; cases 25 onward are its
+findings.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 34 8 30 24
@@ -138,3 +146,62 @@ run. Rows are those of ``signoff/flaband.toml`` and its locked limits.
        current. The clocked current is to be measured on the synthesised
        netlist at transistor level with CLK at 50 MHz.
      - Listed in signoff/pending (clocked_current).
+   * - 17
+     - ramp_1us at ss, -40 C, VDDA 3.6 V, VDDD 1.32 V: largest VCE 1.510 V
+       (0.5 us ramp 1.541 V). The VC clamp followed VREF, which is 0.4 to
+       0.8 V while the kick runs.
+     - serious
+     - The clamp ties VC to two diode drops only while KICK is high, so it
+       no longer depends on VREF. 1.28 V at ss and 3.6 V.
+     - ramp_vce (ramp_1us at 3.6 V and 1.32 V, every corner)
+   * - 18
+     - ramp_1us at tt: RUN latched at 0.94 us with VREF at 0.25 V while
+       the bias NB was 0.06 V, a 0.3u/200u bias device pumped its drain to
+       -14 V, and a second kick lifted MG 0.6 V above VDDA.
+     - serious
+     - rhigh bias root, valid within about 50 ns; kick copied from the bias
+       and switched at its source; RUN needs DOK as well as SNS and VOK. The
+       long devices now in the start-up were rerun with rfmode=1.
+     - release_1us, release_10us, release_100us, release_1ms, release_wake;
+       mg_peak_* on the same benches
+   * - 19
+     - CORE_OK high at VDDA 1.56 V on a 100 us ramp at ff, and with VREF at
+       0.15 V on a 1 us ramp at ff, 85 C, 3.0 V.
+     - serious
+     - DOK reads a 5/15 rhigh divider of VDDA with a ratio detector (2.64
+       to 2.78 V whatever VREF does); every detector's sink is alive before
+       its pull-up.
+     - core_ok_early_1us, _10us, _100us, _1ms; core_ok_supply
+   * - 20
+     - VDDD rising 5 us after VDDA with EN, RST_N and TRIM3 tied to it:
+       code 0 latched at every corner, VREF 29 to 50 mV low.
+     - serious
+     - The trim latch stays open until the enabled core reports CORE_OK.
+     - vddd_last_code and held_code in logic_cases
+   * - 21
+     - ramp_1us at ff, -40 C, 3.6 V stopped with 'timestep too small' under
+       trapezoidal integration.
+     - serious
+     - Every transient bench sets method=gear; ramp_1us takes 5 ns steps.
+     - the crossings table (doc/crossings.rst)
+   * - 22
+     - Untrimmed sigma 13.5 to 15.4 mV, typical on code 9, two sigma of
+       upward range.
+     - serious
+     - Mirror at L = 2.4 um, step 5.8 mV, zero TC on code 8. Sigma 13.9 mV,
+       mean and three sigma from -38.7 to +44.4 mV against a range of
+       -39.4/+45.5 mV.
+     - trim_spread (trim_mc, 30 samples)
+   * - 23
+     - cc_small cannot fail the rejection row (48.6 dB at 1 MHz without CC).
+     - minor
+     - Kept as a listed miss. CC's bottom plate on VDDA is planted as a
+       second CC slip, in the schematic and the layout together.
+     - the cc_bottom_on_vdda fault on spec:rejection
+   * - 24
+     - VREF peaked at 1.40 V on the tt wake and 1.505 V on a ramp at ff,
+       -40 C, 3.6 V, as KICK fell and MG dipped through MK's gate.
+     - minor
+     - The kick's switch sits at its source, so KICK's edges miss MG.
+       VREF's peak is under 0.01 mV above its final value.
+     - vref_peak_1us, _10us, _100us, _1ms, _wake

@@ -12,7 +12,7 @@ R1A_GROUPS = [1, 1, 4]                # 2 U + U/4: zero TC at code 8
 SEGMENTS = [("T3", "T2", 2), ("T2", "T1", 4), ("T1", "T0", 8), ("T0", "VSS", 16)]
 R3_UNITS = 20                         # VREF / B = 1 + R3 / R4, about 1.208
 R4_UNITS = 96                         # sets code 8 at 1.200 V; R3 + R4 draws about 3.3 uA
-CC_UNITS = 10                         # cc_sizing at tt: Cout = PSR(0) Cdd = 18.9 pF, so CC about 14 pF
+CC_UNITS = 11                         # cc_sizing at tt: Cout = PSR(0) Cdd = 18.9 pF, so CC about 14 pF
 CC_SIZE = "30u"                       # 1.355 pF; Magic draws cap_cmim up to 30 um a side
 MIRROR = dict(w="0.6u", l="2.4u")     # strong inversion (gm/Id 2.5/V); ratio error goes as 1/L, PSR(0) 59 dB
 MP1_UNITS = 8
