@@ -5,7 +5,7 @@
 * Timeline
 * wake_cycles must match WAKE_CYCLES in rtl/flaband_ctrl.sv, because the
 * stale-count check is judged against it.
-.param wake_cycles = 350
+.param wake_cycles = 300
 .param period = 20n
 .param edge = 200p
 .param t_release = 200n

@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/flaband_crossings.toml"
 RUNS = ROOT / "build" / "crossings"
-WORKERS = 6
+WORKERS = 4
 
 CASES = [
     ("slow and cold at 3.6 V", "ss_m40c_3v0", ["vdd=3.6", "vddd=1.32"]),

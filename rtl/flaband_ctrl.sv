@@ -7,7 +7,7 @@
 // core_ok has been seen for WAKE_CYCLES clocks and drops at once with en,
 // rst_n or core_ok.
 module flaband_ctrl #(
-    parameter int WAKE_CYCLES = 350
+    parameter int WAKE_CYCLES = 300
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -12,8 +12,8 @@ PORTS = [("iopin", "VDDA"), ("iopin", "VSS"), ("iopin", "MG"), ("iopin", "VC"), 
 # rhigh segments of 0.5u/115u, about 340 kohm each at 27 C
 SEGMENT = dict(w="0.5u", l="115u")
 ROOT_SEGMENTS = 8                     # bias root, about 1 uA
-DIVIDER_TOP = 10                      # VDDA divider: TD = VDDA / 3, about 0.65 uA
-DIVIDER_BOTTOM = 5
+DIVIDER_TOP = 8                       # VDDA divider: TD = 6/14 VDDA, about 0.7 uA
+DIVIDER_BOTTOM = 6
 
 COLUMNS = [
     ("bias", [
@@ -54,27 +54,43 @@ COLUMNS = [
         (N, "MNYS", "0.3u", "4u", dict(D="VOK", G="NB", S="VSS", B="VSS"), "about 0.3 uA, MNV's trip current; fast enough to follow VREF at 1 V/us"),
         (N, "MNYR", "0.3u", "0.5u", dict(D="VOK", G="ENB_HV", S="VSS", B="VSS"), "reset in power-down"),
     ]),
+    ("VOK held", [
+        (P, "MPDL", "0.3u", "0.5u", dict(D="XD", G="VOK", S="VDDA", B="VDDA"),
+         "resets the delay at once when VOK falls"),
+        (N, "MNDL", "0.3u", "0.5u", dict(D="XD", G="VOK", S="XS", B="VSS"), "starts the delay when VOK rises"),
+        (N, "MNDC", "0.3u", "4.8u", dict(D="XS", G="NB", S="VSS", B="VSS"),
+         "about 0.25 uA into CD: VOKD follows VOK by 0.2 to 1.3 us, by which time VREF has "
+         "settled to within a few percent and DOK's comparison with VREF holds"),
+        (P, "MPDI", "0.3u", "1u", dict(D="VOKD", G="XD", S="VDDA", B="VDDA"),
+         "inverter; L of 1u keeps its crowbar current small on XD's slow edge"),
+        (N, "MNDI", "0.3u", "1u", dict(D="VOKD", G="XD", S="VSS", B="VSS"), "as MPDI"),
+    ]),
     ("VDDA detector", [
-        (N, "MNU", "0.3u", "3.3u", dict(D="PU", G="TD", S="UL", B="VSS"),
-         "as MNV, on TD = VDDA / 3: DOK needs VDDA above three times the 0.92 to 0.96 V trip, "
-         "whatever VREF is doing"),
-        (N, "MNUL", "0.3u", "2u", dict(D="UL", G="NB", S="VSS", B="VSS"), "caps MNU as MNVL does MNV"),
-        (P, "MPU1", "0.3u", "2u", dict(D="PU", G="PU", S="VDDA", B="VDDA"), "mirror diode"),
-        (P, "MPU2", "0.3u", "2u", dict(D="DOK", G="PU", S="VDDA", B="VDDA"), "copy of MPU1"),
-        (N, "MNDS", "0.3u", "4u", dict(D="DOK", G="NB", S="VSS", B="VSS"), "about 0.3 uA, as MNYS"),
+        (P, "MPI", "0.3u", "0.5u", dict(D="EN", G="ENB_HV", S="VDDA", B="VDDA"), "EN inverter"),
+        (N, "MNI", "0.3u", "0.5u", dict(D="EN", G="ENB_HV", S="VSS", B="VSS"), "EN inverter"),
+        (N, "MND1", "1u", "1u", dict(D="L1", G="VREF", S="T", B="VSS"), "input pair, 1u/1u for low offset"),
+        (N, "MND2", "1u", "1u", dict(D="O", G="TD", S="T", B="VSS"),
+         "TD is 6/14 of VDDA, so DOK needs VDDA above 2.33 VREF, 2.80 V once VREF is settled"),
+        (N, "MNT", "0.3u", "6u", dict(D="T", G="NB", S="VSS", B="VSS"), "about 0.2 uA tail"),
+        (P, "MPL1", "0.3u", "2u", dict(D="L1", G="L1", S="VDDA", B="VDDA"), "load diode"),
+        (P, "MPL2", "0.3u", "2u", dict(D="O", G="L1", S="VDDA", B="VDDA"), "copy of MPL1"),
+        (P, "MPOR", "0.3u", "0.5u", dict(D="O", G="EN", S="VDDA", B="VDDA"),
+         "holds O high in power-down so MPD draws nothing"),
+        (P, "MPD", "0.3u", "2u", dict(D="DOK", G="O", S="VDDA", B="VDDA"), "second stage for a rail-to-rail DOK"),
+        (N, "MNDS", "0.3u", "4u", dict(D="DOK", G="NB", S="VSS", B="VSS"), "about 0.3 uA sink"),
         (N, "MNDR", "0.3u", "0.5u", dict(D="DOK", G="ENB_HV", S="VSS", B="VSS"), "reset in power-down"),
     ]),
     ("run latch and kick", [
         (N, "MO1", "0.3u", "1u", dict(D="RUNB", G="SNS", S="RO", B="VSS"),
-         "RUN latch: set by SNS with VOK and DOK, cleared only when SNS falls, so a running "
+         "RUN latch: set by SNS with VOKD and DOK, cleared only when SNS falls, so a running "
          "core is not kicked again when VREF or VDDA dips. DOK keeps RUN from setting before "
          "the bias is near its working level. L of 1u keeps the crowbar current small while "
          "SNS is analog"),
-        (N, "MO2", "0.3u", "1u", dict(D="RO", G="VOK", S="RD", B="VSS"), "as MO1"),
+        (N, "MO2", "0.3u", "1u", dict(D="RO", G="VOKD", S="RD", B="VSS"), "as MO1"),
         (N, "MO4", "0.3u", "1u", dict(D="RD", G="DOK", S="VSS", B="VSS"), "as MO1"),
         (N, "MO3", "0.3u", "1u", dict(D="RO", G="RUN", S="VSS", B="VSS"), "as MO1"),
         (P, "MPO1", "0.3u", "1u", dict(D="RUNB", G="SNS", S="VDDA", B="VDDA"), "as MO1"),
-        (P, "MPO2", "0.3u", "1u", dict(D="RP", G="VOK", S="VDDA", B="VDDA"), "as MO1"),
+        (P, "MPO2", "0.3u", "1u", dict(D="RP", G="VOKD", S="VDDA", B="VDDA"), "as MO1"),
         (P, "MPO4", "0.3u", "1u", dict(D="RP", G="DOK", S="VDDA", B="VDDA"), "as MO1"),
         (P, "MPO3", "0.3u", "1u", dict(D="RUNB", G="RUN", S="RP", B="VDDA"), "as MO1"),
         (P, "MPRI", "0.3u", "0.5u", dict(D="RUN", G="RUNB", S="VDDA", B="VDDA"), "RUN inverter"),
@@ -90,10 +106,10 @@ COLUMNS = [
     ]),
     ("CORE_OK_HV logic", [
         (P, "MPN1", "0.3u", "0.5u", dict(D="Y", G="RUN", S="VDDA", B="VDDA"), "NAND3"),
-        (P, "MPN2", "0.3u", "0.5u", dict(D="Y", G="VOK", S="VDDA", B="VDDA"), "as MPN1"),
+        (P, "MPN2", "0.3u", "0.5u", dict(D="Y", G="VOKD", S="VDDA", B="VDDA"), "as MPN1"),
         (P, "MPN3", "0.3u", "0.5u", dict(D="Y", G="DOK", S="VDDA", B="VDDA"), "as MPN1"),
         (N, "MNN1", "0.3u", "0.5u", dict(D="Y", G="RUN", S="N1", B="VSS"), "as MPN1"),
-        (N, "MNN2", "0.3u", "0.5u", dict(D="N1", G="VOK", S="N2", B="VSS"), "as MPN1"),
+        (N, "MNN2", "0.3u", "0.5u", dict(D="N1", G="VOKD", S="N2", B="VSS"), "as MPN1"),
         (N, "MNN3", "0.3u", "0.5u", dict(D="N2", G="DOK", S="VSS", B="VSS"), "as MPN1"),
         (P, "MPR1", "0.3u", "0.5u", dict(D="R1", G="ENB_HV", S="VDDA", B="VDDA"),
          "NOR2 output stage; drives about 5 fF, so minimum size"),
@@ -105,7 +121,8 @@ COLUMNS = [
 
 # estimated wire loads (fF)
 WIRES = [("NB", 3), ("BS", 1), ("KS", 0.5), ("VCK", 0.5), ("VCD", 0.5), ("SNS", 2),
-         ("PX", 1), ("VL", 0.5), ("VOK", 2), ("TD", 2), ("PU", 1), ("UL", 0.5), ("DOK", 2),
+         ("PX", 1), ("VL", 0.5), ("VOK", 2), ("XS", 0.5), ("XD", 1), ("VOKD", 2), ("EN", 2), ("TD", 2),
+         ("L1", 1), ("T", 1), ("O", 1), ("DOK", 2),
          ("RO", 0.5), ("RD", 0.5), ("RP", 0.5), ("RUNB", 1), ("RUN", 2), ("KB", 0.5), ("KC", 0.5),
          ("KICK", 2), ("Y", 1),
          ("N1", 0.5), ("N2", 0.5), ("R1", 0.5)]
@@ -130,7 +147,7 @@ def main():
     taps = ["BS"] + [f"RT{i}" for i in range(1, DIVIDER_TOP)] + ["TD"] + \
         [f"RD{i}" for i in range(1, DIVIDER_BOTTOM)] + ["VSS"]
     string(sheet, "RDIV", -400, taps)
-    sheet.text(-400, -720, "VDDA divider for DOK, 5/15")
+    sheet.text(-400, -720, "VDDA divider for DOK, 6/14")
 
     for column, (title, devices) in enumerate(COLUMNS):
         x = 1000 * column
@@ -139,6 +156,9 @@ def main():
             y = -600 + 160 * row
             sheet.mos(model, name, x, y, w, l, **nets)
             sheet.text(x + 90, y - 20, note)
+
+    sheet.cmim("CD", 1000, 400, "7u", P="XD", M="VSS")
+    sheet.text(1040, 380, "CD: 75 fF for the VOK delay")
 
     x = 1000 * len(COLUMNS)
     sheet.text(x, -780, "estimated wire loads", size=0.3)
