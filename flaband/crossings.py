@@ -27,13 +27,18 @@ CASES = [
 BENCHES = ["top", "trim", "rejection", "loop", "cout", "cc_sizing", "ramp_1us", "ramp_10us", "wake",
            "current", "fb_ls_tb"]
 
+# settings a bench keeps at its own value: the trim rows are stated at 27 C, and
+# the unpowered cout deck has no VDDD
+KEPT = {"trim": ("temp",), "cout": ("vddd", "vdd")}
+
 ROW = re.compile(r"^row (\S+), (met|missed|not measured)[^:]*: (.*?)(?: at \S+.*)?$")
 
 
 def command(bench, corner, settings):
     words = ["signoff", "sim", CONFIG, bench, "--corner", corner]
     for setting in settings:
-        words += ["--at", setting]
+        if setting.split("=")[0] not in KEPT.get(bench, ()):
+            words += ["--at", setting]
     return words
 
 
