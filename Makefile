@@ -83,3 +83,11 @@ extracted: gds netlists
 .PHONY: crossings
 crossings: netlists rtl extracted
 	python3 -m flaband.crossings doc/crossings.rst
+
+# every bench with fb_core's schematic in place of its layout, for the README's
+# side-by-side table (outside CI); the table is build/schematic/spec/table.md
+.PHONY: schematic-results
+schematic-results: netlists rtl
+	signoff sim signoff/flaband.toml top trim_mc drift trim rejection cout wake ramp_1us ramp_10us \
+	  ramp_100us ramp_1ms current loop startup logic_cases cc_sizing fb_ls_tb fb_startup_ramp \
+	  --schematic --out build/schematic

@@ -47,6 +47,8 @@ def run(case):
     folder = RUNS / re.sub(r"\W+", "_", label).strip("_") / bench
     words = command(bench, corner, settings) + ["--out", str(folder)]
     result = subprocess.run(words, cwd=ROOT, capture_output=True, text=True)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sim.txt").write_text(result.stdout + result.stderr)
     rows = []
     for line in result.stdout.splitlines():
         found = ROW.match(line)
@@ -64,7 +66,9 @@ def table(results):
         "The short benches were run once at the crossings of the specification's ranges by",
         "``make crossings``, on the whole IP with the extracted fb_core and the other blocks",
         "as schematics. Each case names the command that made its figures. A row that",
-        "missed is listed as missed, with its figure.",
+        "missed is listed as missed, with its figure. Note that function_typical holds the",
+        "typical corner alone to 10 mV; away from it, function_corners (30 mV) is the row",
+        "that applies, and it is listed too.",
         "",
     ]
     for label, corner, settings in CASES:

@@ -30,7 +30,7 @@ def rejection(folder, png):
     axis.axvline(1e6, color="grey", linestyle=":", linewidth=0.8)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("supply rejection (dB)")
-    axis.set_title("VDDA to VREF, schematic, tt 27 C 3.3 V", fontsize=9)
+    axis.set_title("VDDA to VREF, extracted fb_core, tt 27 C 3.3 V", fontsize=9)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()

@@ -46,3 +46,10 @@ of 13.9 mV, offsets from -26.3 to +30.6 mV, and a mean plus or minus three
 sigma of -38.7 and +44.4 mV, inside the 39.4 mV upward and 45.5 mV downward
 ranges of the typical part. The margin is thin, so the row trim_spread keeps
 it.
+
+The three-sigma figure of 30 samples depends on which draw lands on which
+device, and the extracted netlist orders its devices differently from the
+schematic. With the same seeds, the CI run on the extracted core gave
+-32.3 to +33.8 mV, and ``make schematic-results`` on fb_core's schematic
+gave -48.0 to +51.5 mV, which misses the row. The row is judged on the
+extracted core, but its margin is no larger than the spread between draws.
