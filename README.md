@@ -6,7 +6,8 @@ image-sensor chip on IHP SG13G2. It runs from VDDA = 3.0 to 3.6 V between
 of EN. Its output capacitor CC is sized by pole-zero cancellation: the pole
 that CC forms at VREF sits on the zero that the mirror's drain coupling puts
 into the supply-to-output gain, so the rejection stays flat at its DC value
-of about 53 dB past 1 MHz.
+of about 59 dB past 1 MHz. The core, fb_core, is drawn in Magic, and every
+bench simulates its extracted netlist.
 
 ```
         VDDA                                                   VDDD
@@ -22,7 +23,7 @@ of about 53 dB past 1 MHz.
  |             R2                     |          R4     fb_ls    | fb_lsdn
  |             +---------- E ---------+          |         |    |    |
  |                  R1a + 8/4/2/1 Ru <-----------+-- fb_trim <---+    |
- | fb_startup: current-sensing kick on MG, CORE_OK ----------------------+
+ | fb_startup: resistor-biased kick on MG, VC clamp, CORE_OK -------------+
  | fb_pd: MG to VDDA, VC and VREF to VSS, from EN_HV |
  +------------------------+--------------------------+
                          VSS
@@ -30,56 +31,90 @@ of about 53 dB past 1 MHz.
 
 ## Results
 
-Every figure below comes from one whole run of `signoff run
-signoff/flaband.toml` by `.ci/run` on a clean clone of commit a013033, on
-the schematic (no layout is drawn yet), over the
-three corners tt_27c_3v3, ss_m40c_3v0 (-40 C, 3.0 V) and ff_85c_3v6
-(85 C, 3.6 V). The worst corner is given.
+The extracted column comes from one whole run of `signoff run
+signoff/flaband.toml` by `.ci/run` on a clean clone of commit a56b6c3, with
+fb_core's extracted netlist (C only, from `make extracted`) in the whole IP
+and the other blocks as schematics. The schematic column comes from `make
+schematic-results` on commit 72f8eaf, which runs the same benches with
+fb_core's schematic (no wire loads). The untrimmed-offset row misses on the
+schematic: its 30 draws land on the devices in another order there, and the
+three-sigma figure moves by more than its margin between the two. Both cover
+the three corners tt_27c_3v3, ss_m40c_3v0 (-40 C, 3.0 V) and ff_85c_3v6
+(85 C, 3.6 V); the worst corner is given.
 
-| Row | Limit | Worst (schematic) | Corner | Status |
-|---|---|---|---|---|
-| \|VREF - 1.200 V\| at code 8, typical | at most 10 mV | 3.96 mV | tt | met |
-| \|VREF - 1.200 V\| at code 8, every corner | at most 30 mV | 11.5 mV | ff | met |
-| Trim accuracy, 30 mismatch samples | at most 4 mV | 2.56 mV | tt, sample 11 | met |
-| Box-method drift after trim | at most 60 ppm/C | 7.21 ppm/C | ss | met |
-| Drift after trim at typical (stretch) | at most 35 ppm/C | 6.39 ppm/C | tt | met |
-| Largest trim step | at most 6 mV | 5.16 mV | tt | met |
-| Trim range about code 8 | at least 25 mV | 34.5 mV | ss | met |
-| Least supply rejection, DC to 1 MHz | at least 38 dB | 53.4 dB | ff | met |
-| Supply rejection at 20 MHz (stretch) | at least 30 dB | 50.9 dB | ss | met |
-| Capacitance at VREF | at most 20 pF | 13.0 pF | ss | met |
-| Settling from EN | at most 10 us | 3.10 us | ss | met |
-| Settling after a 1 us ramp | at most 10 us | 3.08 us | tt | met |
-| Settling after a 1 ms ramp | at most 10 us | 0 us | all | met |
-| Largest HBT VCE, 1 us ramp | at most 1.5 V | 1.32 V | ss | met |
-| Enabled supply current, tt | at most 60 uA | 32.1 uA | tt | met |
-| Power-down current, ff 85 C | at most 200 nA | 27.0 nA | ff | met |
-| Loop phase margin | at least 45 deg | 92.2 deg | ff | met |
-| VREF after start-up from zero | at least 1.1 V | 1.189 V | ff | met |
-| Kick once the core conducts | at most 1% | 1.6e-5 % | ss | met |
-| READY after EN, 50 MHz | at most 10 us | 8.50 us | ss | met |
-| Smallest HBT VCE, settled | at least 0.4 V | 0.443 V | ff | met |
-| Largest HBT VCE, wake at 3.6 V | at most 1.5 V | 1.46 V | ss at 3.6 V | met |
-| Output pole over ripple zero | 0.8 to 1.25 | 0.95 to 1.01 | all | met |
-| VDDA where CORE_OK rises, 1 ms ramp | 2.5 to 2.9 V | 2.59 to 2.80 V | all | met |
-| VREF error where READY rises in a 1 ms ramp | at most 1.2 mV | 2.67 mV | ff | missed, pending |
+| Row | Limit | Schematic | Extracted | Corner (extracted) | Status |
+|---|---|---|---|---|---|
+| \|VREF - 1.200 V\| at code 8, typical | at most 10 mV | 0.79 mV | 0.79 mV | tt | met |
+| \|VREF - 1.200 V\| at code 8, every corner | at most 30 mV | 6.15 mV | 6.15 mV | ff | met |
+| Trim accuracy, 30 mismatch samples | at most 4 mV | 2.67 mV | 2.59 mV | tt, sample 25 | met |
+| Untrimmed offset, mean and 3 sigma, within the trim range | -39 to +45 mV | -48.0 to +51.5 mV | -32.3 to +33.8 mV | tt | met (extracted) |
+| Box-method drift after trim | at most 60 ppm/C | 12.96 ppm/C | 12.96 ppm/C | ss | met |
+| Drift after trim at typical (stretch) | at most 35 ppm/C | 6.13 ppm/C | 6.13 ppm/C | tt | met |
+| Largest trim step | at most 6 mV | 5.78 mV | 5.78 mV | tt | met |
+| Trim range about code 8 | at least 25 mV | 38.7 mV | 38.7 mV | ss | met |
+| Least supply rejection, DC to 1 MHz | at least 38 dB | 58.7 dB | 58.7 dB | ff | met |
+| Supply rejection at 20 MHz (stretch) | at least 30 dB | 57.8 dB | 58.2 dB | ff | met |
+| Capacitance at VREF | at most 20 pF | 16.5 pF | 16.6 pF | ss | met |
+| Output pole over ripple zero | 0.8 to 1.25 | 0.95 to 1.01 | 0.96 to 1.04 | all | met |
+| Settling from EN | at most 10 us | 4.40 us | 4.41 us | ss | met |
+| Settling after a 1 us ramp | at most 10 us | 4.05 us | 4.06 us | ss | met |
+| Settling after a 10 us ramp | at most 10 us | 1.80 us | 1.82 us | ss | met |
+| Settling after a 100 us and a 1 ms ramp | at most 10 us | 0 us | 0 us | all | met |
+| Largest HBT VCE, 1 us ramp | at most 1.5 V | 1.27 V | 1.16 V | ss | met |
+| Largest HBT VCE, 1 us ramp to 3.6 V | at most 1.5 V | 1.23 V | 1.12 V | ss at 3.6 V | met |
+| Largest HBT VCE, wake at 3.6 V | at most 1.5 V | 1.26 V | 1.13 V | ss at 3.6 V | met |
+| Smallest HBT VCE, settled | at least 0.4 V | 0.451 V | 0.451 V | ff | met |
+| Enabled supply current, tt | at most 60 uA | 37.9 uA | 37.9 uA | tt | met |
+| Power-down current, ff 85 C | at most 200 nA | 27.0 nA | 27.0 nA | ff | met |
+| Power-down current, VDDD absent | at most 200 nA | 1.07 nA | 1.07 nA | ff | met |
+| Loop phase margin | at least 45 deg | 92.4 deg | 91.8 deg | ff | met |
+| VREF after start-up from zero | at least 1.1 V | 1.194 V | 1.194 V | ff | met |
+| Kick once the core conducts | at most 1% | 1.3e-5 % | 1.3e-5 % | ss | met |
+| VREF where the kick lets go, every ramp and wake | at least 0.85 V | 1.17 V | 1.17 V | ff, 1 us ramp | met |
+| MG above VDDA, every ramp and wake | at most 0.2 V | 0.052 V | 0.038 V | ff, wake | met |
+| VREF above its final value, every ramp and wake | at most 10 mV | 0.051 mV | 0.035 mV | ss, 100 us ramp | met |
+| CORE_OK early, every ramp | 0 | 0 | 0 | all | met |
+| VDDA where CORE_OK rises, 1 ms ramp | 2.5 to 2.9 V | 2.82 to 2.83 V | 2.82 to 2.83 V | all | met |
+| READY after EN, 50 MHz | at most 10 us | 9.38 us | 9.40 us | ss | met |
+| VREF error where READY rises, 1 ms ramp | at most 1.2 mV | 1.18 mV | 1.18 mV | ff | met |
+| Code latched with VDDD last, pins tied | 8 | 8 | 8 | tt | met |
 
-The specification states trim accuracy, drift, rejection and settling
-after extraction. Until fb_core is drawn these rows are judged on the
-schematic core. Once it is drawn, each of them must run on the whole IP with
-fb_core's extracted netlist, wiring capacitance included, and fail if that
-netlist is missing. The behavioural model, the logic's self-checking bench,
-reset test and OpenROAD flow, and the drawn core are not built yet. Every
-row that is not met, and every part not yet built, stands in
+signoff marks every row of flaband.toml "on the schematic", because the
+blocks other than fb_core are not drawn yet, although fb_core is extracted in
+every run (`signoff/pending`, extracted_rows). The behavioural model, the
+logic's self-checking bench, reset test and OpenROAD flow are not built yet.
+Every row that is not met, and every part not yet built, stands in
 `signoff/pending` with its reason, and CI prints that list.
+
+The drawn core also has a configuration of its own, signoff/fb_core.toml,
+which ends SIGNOFF PASS in the same CI run: the kit's DRC finds nothing, LVS
+matches 191 devices and 12 ports, and the planted layout fault (a dummy HBT
+wired into Q2) fails LVS.
+
+| fb_core row | Limit | Extracted |
+|---|---|---|
+| MG to VSS capacitance | at most 0.5 fF | 0.081 fF |
+| LU.b: farthest N+ from a substrate tie | at most 20 um | 2.1 um |
+| Spaces beside wide lines below the kit's rule | 0 | 0 |
+
+doc/fb_core_layout.png shows the drawn core (243.7 x 92.8 um). The HBT
+array sits in the middle with Q1 at its centre, the mirror row at the bottom
+edge, the interdigitated rppd row along the top and the eleven 30 um
+cap_cmim units on either side. MG runs in a slot of a VDDA plate between
+VDDA lines, because the mirror copies any MG-to-VSS or MG-to-VREF
+capacitance eight times into Cdd; the failure note on the first core's Cdd
+tells why.
+
+doc/crossings.rst holds the short benches run once at the crossings of the
+ranges (`make crossings`), misses included.
 
 ## Blocks
 
 | Block | Kind | Holds | Ports |
 |---|---|---|---|
-| fb_core | xschem (typed out by gen_fb_core.py) | Q1, 8 x Q2, R1a and the 8/4/2/1 Ru segments, R2, R3, R4, MP1, MP2, CC | VDDA VSS VREF MG B BDIV C1 C2 T3 T2 T1 T0 |
+| fb_core | xschem (typed out by gen_fb_core.py), drawn in Magic (layout/fb_core.tcl) | Q1, 8 x Q2, R1a and the 8/4/2/1 Ru segments, R2, R3, R4, MP1, MP2, CC | VDDA VSS VREF MG B BDIV C1 C2 T3 T2 T1 T0 |
 | fb_cascode | xschem | MN1, MN2 and the VC replica leg | VDDA VSS MG VREF C1 C2 VC |
-| fb_startup | xschem (typed out by gen_fb_startup.py) | current-sensing kick, run latch, CORE_OK | VDDA VSS MG VC VREF ENB_HV CORE_OK_HV |
+| fb_startup | xschem (typed out by gen_fb_startup.py) | rhigh bias, kick and VC clamp, VREF and VDDA detectors, run latch, CORE_OK | VDDA VSS MG VC VREF ENB_HV CORE_OK_HV |
 | fb_trim | xschem (typed out by gen_fb_trim.py) | four lv NMOS switches and their drivers | VDDD VSS T3 T2 T1 T0 TRIM3 TRIM2 TRIM1 TRIM0 |
 | fb_ls | xschem | ratioed level shifter, VDDD up to VDDA | VDDD VDDA VSS IN OUT OUTB |
 | fb_lsdn | xschem | level shifter, VDDA down to VDDD | VDDA VDDD VSS IN OUT |
@@ -88,7 +123,8 @@ row that is not met, and every part not yet built, stands in
 | flaband_ctrl | SystemVerilog | enable, trim latch, wake counter | clk rst_n en trim[3:0] core_ok core_en trim_q[3:0] ready |
 
 BDIV is the divider tap. `flaband` ties it to B; the loop bench breaks the
-loop between the two.
+loop between the two. Every leaf cell has an xschem symbol beside its
+schematic.
 
 | Pin | Domain | Direction | Use |
 |---|---|---|---|
@@ -99,45 +135,59 @@ loop between the two.
 | CLK | VDDD | input | READY's clock, up to 50 MHz; must be static while EN is low |
 | RST_N | VDDD | input | asynchronous reset, active low; holds the core powered down |
 | EN | VDDD | input | enable, asynchronous; wakes the core without CLK |
-| TRIM[3:0] | VDDD | input | trim code, followed while the core is off, held while it runs |
-| READY | VDDD | output | high once CORE_OK has been seen for 350 clocks |
+| TRIM[3:0] | VDDD | input | trim code, followed until the enabled core reports CORE_OK, held while it runs |
+| READY | VDDD | output | high once CORE_OK has been seen for 300 clocks |
 
 A higher code gives a higher VREF, and code 8 is the middle. The trim target
-is the typical circuit's VREF at 27 C at the code nearest 1.200 V, and every
-part takes the code whose VREF at 27 C lies nearest that target. CORE_OK
-rises only once the core conducts and VDDA has passed about 2.6 to 2.8 V, so
-READY cannot rise while the supply is still far below regulation. Note that
-during a slow supply ramp VREF still follows VDDA by about 2 mV/V until the
-ramp ends.
+is the typical circuit's VREF at 27 C at the code nearest 1.200 V (code 8,
+1.2008 V), and every part takes the code whose VREF at 27 C lies nearest
+that target.
 
-The design notes are in doc/: the review table in doc/design_review.rst and
-one note for each design failure met on the way in doc/failures/.
-doc/rejection_cc.png shows the rejection with and without CC, from the
-schematic at tt (the cc_sizing bench, by `make plots`).
+When EN rises, the start-up kicks MG with a copy of its own bias and clamps
+VC to two diode drops, so no collector can rise 1.5 V above an emitter that
+is still at VSS. The kick pauses whenever VREF is above VOK (about 0.93 V,
+above the level where the core holds itself up) and lets go for good when
+the RUN latch sets. RUN and CORE_OK wait until VOK has held for 0.2 to
+1.3 us and VDDA is above 2.33 times VREF (2.82 to 2.83 V on a 1 ms ramp), so
+READY cannot rise while the supply is still below regulation. The trim
+latch stays open until CORE_OK, so pins tied to VDDD are taken even when
+VDDD comes up last. During a slow supply ramp VREF still follows VDDA by
+about 1.4 mV/V until the ramp ends.
+
+The design notes are in doc/: the review table in doc/design_review.rst, the
+crossings in doc/crossings.rst and one note for each design failure met on
+the way in doc/failures/. doc/rejection_cc.png shows the rejection with and
+without CC, from the extracted core at tt (the cc_sizing bench, by `make
+plots`).
 
 ## Set-up and tests
 
-The machine must have ngspice 45, xschem, Icarus Verilog, the IHP SG13G2 kit
-under PDK_ROOT and `signoff`, the project's sign-off command. signoff is a
+The machine must have ngspice 45, xschem, Icarus Verilog, Magic, a Python
+with the klayout module at PYTHON_EXE (default /opt/eda/bin/python3), the IHP
+SG13G2 kit under PDK_ROOT and `signoff`, the project's sign-off command. signoff is a
 tool that the project needs and does not contain. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in signoff/pending.
 
 ```
 make run     # the whole IP at typical: top, wake and rejection benches
-make test    # unit tests, then signoff run on every configuration in signoff/
+make test    # draws and extracts fb_core, unit tests, then signoff run on every configuration in signoff/
 ```
 
 `make test` needs numpy, matplotlib and pytest for python3 (`.ci/run`
 installs them). The specification names scipy as well, but no measurement
-needs it yet. `make plots` remakes doc/rejection_cc.png from a typical run
-of the CC sizing bench.
+needs it yet. CI took 11.5 minutes on 8 cores. Outside CI, `make plots`
+remakes doc/rejection_cc.png, `make layout-png` draws doc/fb_core_layout.png
+from the GDS, `make crossings` writes doc/crossings.rst and `make
+schematic-results` runs every bench on fb_core's schematic.
 
 | Folder | Holds |
 |---|---|
 | xschem/ | leaf cells and the scripts that type out the regular ones |
 | spice/ | the IP above its cells, and the logic's d_cosim wrapper |
 | rtl/ | flaband_ctrl.sv |
+| layout/ | fb_core.tcl (Magic), the EXTBlock and extracted-model scripts, the rule check |
+| crossings/ | the configuration of the crossings, which adds corners to the sign-off one |
 | benches/ | ngspice decks and the command benches (trim_mc, drift, cc_sizing) |
 | flaband/ | measurements (drift, rejection, settling, loop gain), post-processing and plots |
 | signoff/ | the configuration, the locked limits and the pending list |
