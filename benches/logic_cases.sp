@@ -13,6 +13,8 @@
 .param t_ok_first = {t_release + 500n}
 .param t_trim_change = {t_ok_first + 100n}
 .param t_hold = {t_trim_change + 200n}
+.param t_glitch = {t_hold + 100n}
+.param t_reload = {t_glitch + 500n}
 .param t_stop = {period * ceil((t_ok_first + (wake_cycles + 2) * period + 1u) / period)}
 .param t_ok_drop = {t_stop + 100n}
 .param t_wake = {t_stop + 2u}
@@ -24,6 +26,7 @@
 .csparam wake_s = {wake_cycles * period}
 .csparam read_s = {t_read}
 .csparam hold_s = {t_hold}
+.csparam reload_s = {t_reload}
 .csparam end_s = {t_end}
 .csparam down_s = {t_down}
 .csparam stop_s = {t_stop}
@@ -65,8 +68,10 @@ rtrim2 trim2_src TRIM2 1k
 rtrim1 trim1_src TRIM1 1k
 rtrim0 trim0_src TRIM0 1k
 
-* CORE_OK stand-in, 10 ns RC; after VDDD comes back it follows 2 us later, as the core wakes
-vok ok_src 0 pwl(0 0 {t_ok_first} 0 {t_ok_first + edge} {vddd} {t_ok_drop} {vddd} {t_ok_drop + edge} 0
+* CORE_OK stand-in, 10 ns RC. It drops for 200 ns at t_glitch with EN high, as on a
+* VDDA dip, and after VDDD comes back it follows 2 us later, as the core wakes.
+vok ok_src 0 pwl(0 0 {t_ok_first} 0 {t_ok_first + edge} {vddd} {t_glitch} {vddd} {t_glitch + edge} 0
++ {t_glitch + 200n} 0 {t_glitch + 200n + edge} {vddd} {t_ok_drop} {vddd} {t_ok_drop + edge} 0
 + {t_ok_second} 0 {t_ok_second + edge} {vddd} {t_down} {vddd} {t_down + 100n} 0 {t_ok_last} 0 {t_ok_last + edge} {vddd})
 rok ok_src CORE_OK 1k
 cok CORE_OK 0 10p
@@ -93,14 +98,16 @@ run
 
 * Latched codes
 * A bit reads as 1 only if its pin stays above half VDDD over the whole window:
-* after RST_N rises with EN high, after TRIM changes with the core up, and at
-* the end of the VDDD-last case.
+* after RST_N rises with EN high, after TRIM changes with the core up, after
+* CORE_OK drops and returns with EN high, and at the end of the VDDD-last case.
 define bit(pin, window) vecmin((pin gt half_vddd) * window + (1 - window))
 let read_window = (time ge read_s) * (time lt (read_s + 50n))
 let hold_window = (time ge hold_s) * (time lt (hold_s + 50n))
+let reload_window = (time ge reload_s) * (time lt (reload_s + 50n))
 let last_window = time ge (end_s - 50n)
 let reset_release_code = 8 * bit(v(TRIMQ3), read_window) + 4 * bit(v(TRIMQ2), read_window) + 2 * bit(v(TRIMQ1), read_window) + bit(v(TRIMQ0), read_window)
 let held_code = 8 * bit(v(TRIMQ3), hold_window) + 4 * bit(v(TRIMQ2), hold_window) + 2 * bit(v(TRIMQ1), hold_window) + bit(v(TRIMQ0), hold_window)
+let reload_code = 8 * bit(v(TRIMQ3), reload_window) + 4 * bit(v(TRIMQ2), reload_window) + 2 * bit(v(TRIMQ1), reload_window) + bit(v(TRIMQ0), reload_window)
 let vddd_last_code = 8 * bit(v(TRIMQ3), last_window) + 4 * bit(v(TRIMQ2), last_window) + 2 * bit(v(TRIMQ1), last_window) + bit(v(TRIMQ0), last_window)
 
 * Wake times
@@ -130,10 +137,11 @@ end
 let early_window = second_window * (time lt (second_ok + wake_s))
 let ready_early = vecmax(early_window * ready_high)
 
-let failures = (reset_release_code ne 14) + (held_code ne 14) + (vddd_last_code ne 8) + ready_early + (stale_ready_ns lt wake_s * 1e9)
+let failures = (reset_release_code ne 14) + (held_code ne 14) + (reload_code ne 14) + (vddd_last_code ne 8) + ready_early + (stale_ready_ns lt wake_s * 1e9)
 
 print reset_release_code
 print held_code
+print reload_code
 print vddd_last_code
 print fresh_ready_ns
 print stale_ready_ns
