@@ -24,6 +24,8 @@ Cok core_ok 0 5f
 .control
 set num_threads=1
 set wr_singlescale
+* 15 digits, so time points a femtosecond apart near a breakpoint print apart
+set numdgt=15
 save vref core_ok vdda vddd vce_max vce_min kick mg_over run
 tran $&step_s $&t_end_s 0 $&step_s
 wrdata ramp.txt v(vref) v(vce_max) v(vce_min) v(core_ok) v(vdda) v(vddd) v(kick) v(mg_over) v(run)

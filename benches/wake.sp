@@ -18,6 +18,8 @@ Ven en_src 0 pwl(0 0 {t_en1} 0 {t_en1 + edge} {vddd} {t_off} {vddd} {t_off + edg
 .control
 set num_threads=1
 set wr_singlescale
+* 15 digits, so time points a femtosecond apart near a breakpoint print apart
+set numdgt=15
 save vref vdda vce_max vce_min kick mg_over run
 tran 5n $&t_end_s 0 20n
 wrdata wake.txt v(vref) v(vce_max) v(vce_min) v(vdda) v(kick) v(mg_over) v(run)

@@ -112,7 +112,10 @@ def wake(folder):
     worst = 0.0
     peak = 0.0
     for label, start, stop in zip(("long", "short"), starts, stops):
-        window = (time >= start) & (time <= stop)
+        # from the last sample at or before the EN edge, since the time points
+        # near it need not fall on the edge exactly
+        first = time[max(np.searchsorted(time, start, side="right") - 1, 0)]
+        window = (time >= first) & (time <= stop)
         # each wake settles to the last value of its own window
         seconds = settling_time(time[window], vref[window], start, BAND)
         figure(f"settle_{label}_us", seconds * 1e6)
