@@ -89,5 +89,5 @@ crossings: netlists rtl extracted
 .PHONY: schematic-results
 schematic-results: netlists rtl
 	signoff sim signoff/flaband.toml top trim_mc drift trim rejection cout wake ramp_1us ramp_10us \
-	  ramp_100us ramp_1ms current loop startup logic_cases cc_sizing fb_ls_tb fb_startup_ramp \
+	  ramp_100us ramp_1ms current loop startup logic_cases cc_sizing fb_ls_tb fb_startup_ramp dok_trip \
 	  --schematic --out build/schematic

@@ -111,8 +111,9 @@ findings.
    * - 12
      - Releasing RST_N with EN high locked code 8 into the trim latch.
      - serious
-     - The code-8 reset was removed. The latch follows TRIM whenever core_en
-       is low, reset included.
+     - The code-8 reset was removed. The latch follows TRIM while core_en is
+       low, reset included, and until the enabled core first reports
+       CORE_OK (cases 20 and 26).
      - reset_release_code (TRIM = 14, EN high, RST_N released)
    * - 13
      - During a slow supply ramp CORE_OK rose at about 1.8 V of VDDA, so
@@ -168,15 +169,16 @@ findings.
      - CORE_OK high at VDDA 1.56 V on a 100 us ramp at ff, and with VREF at
        0.15 V on a 1 us ramp at ff, 85 C, 3.0 V.
      - serious
-     - DOK reads a 5/15 rhigh divider of VDDA with a ratio detector (2.64
-       to 2.78 V whatever VREF does); every detector's sink is alive before
-       its pull-up.
+     - DOK compares 6/14 of VDDA on an rhigh divider with VREF, and CORE_OK
+       also waits for VREF to be held (case 25); every detector's sink is
+       alive before its pull-up.
      - core_ok_early_1us, _10us, _100us, _1ms; core_ok_supply
    * - 20
      - VDDD rising 5 us after VDDA with EN, RST_N and TRIM3 tied to it:
        code 0 latched at every corner, VREF 29 to 50 mV low.
      - serious
-     - The trim latch stays open until the enabled core reports CORE_OK.
+     - The trim latch stays open until the enabled core first reports
+       CORE_OK, then holds until core_en falls (case 26).
      - vddd_last_code and held_code in logic_cases
    * - 21
      - ramp_1us at ff, -40 C, 3.6 V stopped with 'timestep too small' under
@@ -205,3 +207,40 @@ findings.
      - The kick's switch sits at its source, so KICK's edges miss MG.
        VREF's peak is under 0.01 mV above its final value.
      - vref_peak_1us, _10us, _100us, _1ms, _wake
+   * - 25
+     - DOK's ratio detector (5/15 divider) spread with mismatch by a sigma
+       of about 91 mV, so at ss_m40c_3v0 one or two parts in a hundred
+       would never raise CORE_OK at VDDA = 3.0 V.
+     - serious
+     - DOK is a 1u/1u pair comparing 6/14 of VDDA with VREF, judged once
+       VREF is held. Rising trip 2.76 to 2.90 V, sigma 27 mV, over 100
+       samples at each corner.
+     - dok_trip (100 samples at each corner)
+   * - 26
+     - With EN high, a loss of CORE_OK (a VDDA dip) reopened the trim latch,
+       so a TRIM change during the frame moved VREF by 28 to 39 mV.
+     - serious
+     - A second latch, trim_held, sets on the first CORE_OK of an enable
+       and clears only with core_en. The trim latch follows TRIM only while
+       it is clear.
+     - reload_code in logic_cases (CORE_OK drops for 200 ns after TRIM
+       changed)
+   * - 27
+     - DOK had no hysteresis, so ripple on a slow ramp at the trip could
+       toggle CORE_OK and restart READY's count.
+     - minor
+     - A seventh bottom unit of the divider is shorted until CORE_OK is up,
+       so DOK then falls 0.22 to 0.24 V below its rising trip. Driven from
+       DOK itself it let DOK latch high early in a fast ramp (failure note
+       on the start-up's bias).
+     - dok_hysteresis (100 samples at each corner)
+
+The same review saw two more things. On slow, cold ramps the kick pauses
+and restarts at VOK while VDDA is still below the DOK level. That is safe:
+ramp_1ms at ff_85c_3v6 with -40 C paused it 166 times, and no collector
+rose above 0.86 V. That run had earlier stopped in its post-processing on a
+repeated time point, because wrdata printed time to nine significant
+digits, so two close time points could print as one. The ramp and wake
+benches now print 15 digits, and ramp_1us, ramp_10us, ramp_100us, ramp_1ms
+and wake run to their ends at that crossing with every row met. The
+reviewer's own 1 to 10 ms decks, which also aborted there, were not rerun.

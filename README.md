@@ -135,7 +135,7 @@ schematic.
 | CLK | VDDD | input | READY's clock, up to 50 MHz; must be static while EN is low |
 | RST_N | VDDD | input | asynchronous reset, active low; holds the core powered down |
 | EN | VDDD | input | enable, asynchronous; wakes the core without CLK |
-| TRIM[3:0] | VDDD | input | trim code, followed until the enabled core reports CORE_OK, held while it runs |
+| TRIM[3:0] | VDDD | input | trim code, followed until the enabled core first reports CORE_OK, then held until EN or RST_N falls; keep it static from EN until READY |
 | READY | VDDD | output | high once CORE_OK has been seen for 300 clocks |
 
 A higher code gives a higher VREF, and code 8 is the middle. The trim target
@@ -148,11 +148,17 @@ VC to two diode drops, so no collector can rise 1.5 V above an emitter that
 is still at VSS. The kick pauses whenever VREF is above VOK (about 0.93 V,
 above the level where the core holds itself up) and lets go for good when
 the RUN latch sets. RUN and CORE_OK wait until VOK has held for 0.2 to
-1.3 us and VDDA is above 2.33 times VREF (2.82 to 2.83 V on a 1 ms ramp), so
-READY cannot rise while the supply is still below regulation. The trim
-latch stays open until CORE_OK, so pins tied to VDDD are taken even when
-VDDD comes up last. During a slow supply ramp VREF still follows VDDA by
-about 1.4 mV/V until the ramp ends.
+1.3 us and VDDA is above 2.33 times VREF (2.76 to 2.90 V over mismatch), so
+READY cannot rise while the supply is still below regulation. Once up,
+CORE_OK drops only when VDDA falls 0.22 to 0.24 V below that trip, so
+ripple at the threshold does not restart READY's count. During a slow
+supply ramp VREF still follows VDDA by about 1.4 mV/V until the ramp ends.
+
+The trim latch stays open until the first CORE_OK after EN, so pins tied to
+VDDD are taken even when VDDD comes up last. It then holds its code through
+any later loss of CORE_OK until EN or RST_N falls. Keep TRIM static from EN
+until READY, because a change just before CORE_OK steps VREF as READY's
+count begins, and the count does not allow for that settling.
 
 The design notes are in doc/: the review table in doc/design_review.rst, the
 crossings in doc/crossings.rst and one note for each design failure met on
