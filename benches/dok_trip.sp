@@ -7,15 +7,12 @@ Vref vref 0 1.2
 Xsu vdda 0 mg vc vref enb ok fb_startup
 Bhalf half 0 v = v(vdda) / 2
 
-* DC sweeps both ways, so the divider's hysteresis unit sets each trip
+* DC sweeps both ways
 .control
 set num_threads=1
 dc vdda 1.5 3.6 2m
 meas dc dok_rise_v find v(vdda) when v(xsu.dok)=v(half) rise=1
-set rise_v = "$&dok_rise_v"
 dc vdda 3.6 1.5 -2m
 meas dc dok_fall_v find v(vdda) when v(xsu.dok)=v(half) fall=1
-let dok_hyst_v = $rise_v - dok_fall_v
-print dok_hyst_v
 .endc
 .end

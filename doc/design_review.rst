@@ -162,7 +162,8 @@ findings.
      - serious
      - rhigh bias root, valid within about 50 ns; kick copied from the bias
        and switched at its source; RUN needs DOK as well as SNS and VOK. The
-       long devices now in the start-up were rerun with rfmode=1.
+       long devices now in the start-up were rerun with rfmode=1; two of
+       those runs abort at CORE_OK's rise, which is still open.
      - release_1us, release_10us, release_100us, release_1ms, release_wake;
        mg_peak_* on the same benches
    * - 19
@@ -229,11 +230,11 @@ findings.
      - DOK had no hysteresis, so ripple on a slow ramp at the trip could
        toggle CORE_OK and restart READY's count.
      - minor
-     - A seventh bottom unit of the divider is shorted until CORE_OK is up,
-       so DOK then falls 0.22 to 0.24 V below its rising trip. Driven from
-       DOK itself it let DOK latch high early in a fast ramp (failure note
-       on the start-up's bias).
-     - dok_hysteresis (100 samples at each corner)
+     - Not fixed. Three hysteresis circuits were tried; the first let DOK
+       latch high early in a fast ramp, and the other two broke operating
+       points in the trim and drift benches (failure note on the supply
+       detector's hysteresis).
+     - Listed in signoff/pending (core_ok_hysteresis).
 
 The same review saw two more things. On slow, cold ramps the kick pauses
 and restarts at VOK while VDDA is still below the DOK level. That is safe:

@@ -25,11 +25,11 @@ CASES = [
 
 # the shortest bench of each block, and the whole IP's
 BENCHES = ["top", "trim", "rejection", "loop", "cout", "cc_sizing", "ramp_1us", "ramp_10us", "wake",
-           "current", "fb_ls_tb"]
+           "current", "fb_ls_tb", "dok_trip"]
 
-# settings a bench keeps at its own value: the trim rows are stated at 27 C, and
-# the unpowered cout deck has no VDDD
-KEPT = {"trim": ("temp",), "cout": ("vddd", "vdd")}
+# settings a bench keeps at its own value: the trim rows are stated at 27 C, the
+# unpowered cout deck has no VDDD, and dok_trip sweeps VDDA alone
+KEPT = {"trim": ("temp",), "cout": ("vddd", "vdd"), "dok_trip": ("vddd",)}
 
 ROW = re.compile(r"^row (\S+), (met|missed|not measured)[^:]*: (.*?)(?: at \S+.*)?$")
 

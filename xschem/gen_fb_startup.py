@@ -13,7 +13,7 @@ PORTS = [("iopin", "VDDA"), ("iopin", "VSS"), ("iopin", "MG"), ("iopin", "VC"), 
 SEGMENT = dict(w="0.5u", l="115u")
 ROOT_SEGMENTS = 8                     # bias root, about 1 uA
 DIVIDER_TOP = 8                       # VDDA divider: TD = 6/14 VDDA, about 0.7 uA
-DIVIDER_BOTTOM = 6                    # and one more unit, shorted by MHY until CORE_OK is up
+DIVIDER_BOTTOM = 6
 
 COLUMNS = [
     ("bias", [
@@ -79,10 +79,6 @@ COLUMNS = [
         (P, "MPD", "0.3u", "2u", dict(D="DOK", G="O", S="VDDA", B="VDDA"), "second stage for a rail-to-rail DOK"),
         (N, "MNDS", "0.3u", "4u", dict(D="DOK", G="NB", S="VSS", B="VSS"), "about 0.3 uA sink"),
         (N, "MNDR", "0.3u", "0.5u", dict(D="DOK", G="ENB_HV", S="VSS", B="VSS"), "reset in power-down"),
-        (N, "MHY", "1u", "0.5u", dict(D="RDH", G="Y", S="VSS", B="VSS"),
-         "shorts the divider's last unit until CORE_OK is up. Then TD is 7/15 of VDDA, so "
-         "CORE_OK drops only below about 2.6 V: hysteresis against ripple on a slow ramp. "
-         "Driven from Y, not DOK, so DOK cannot latch high while the kick holds VREF near VOK"),
     ]),
     ("run latch and kick", [
         (N, "MO1", "0.3u", "1u", dict(D="RUNB", G="SNS", S="RO", B="VSS"),
@@ -126,7 +122,7 @@ COLUMNS = [
 # estimated wire loads (fF)
 WIRES = [("NB", 3), ("BS", 1), ("KS", 0.5), ("VCK", 0.5), ("VCD", 0.5), ("SNS", 2),
          ("PX", 1), ("VL", 0.5), ("VOK", 2), ("XS", 0.5), ("XD", 1), ("VOKD", 2), ("EN", 2), ("TD", 2),
-         ("L1", 1), ("T", 1), ("O", 1), ("DOK", 2), ("RDH", 0.5),
+         ("L1", 1), ("T", 1), ("O", 1), ("DOK", 2),
          ("RO", 0.5), ("RD", 0.5), ("RP", 0.5), ("RUNB", 1), ("RUN", 2), ("KB", 0.5), ("KC", 0.5),
          ("KICK", 2), ("Y", 1),
          ("N1", 0.5), ("N2", 0.5), ("R1", 0.5)]
@@ -149,9 +145,9 @@ def main():
 
     # VDDA divider: one rhigh segment size throughout, so the ratio holds over corners
     taps = ["BS"] + [f"RT{i}" for i in range(1, DIVIDER_TOP)] + ["TD"] + \
-        [f"RD{i}" for i in range(1, DIVIDER_BOTTOM)] + ["RDH", "VSS"]
+        [f"RD{i}" for i in range(1, DIVIDER_BOTTOM)] + ["VSS"]
     string(sheet, "RDIV", -400, taps)
-    sheet.text(-400, -720, "VDDA divider for DOK, 6/14 rising and 7/15 falling")
+    sheet.text(-400, -720, "VDDA divider for DOK, 6/14")
 
     for column, (title, devices) in enumerate(COLUMNS):
         x = 1000 * column

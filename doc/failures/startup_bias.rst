@@ -27,17 +27,6 @@ Two more faults showed on the way:
   (VOKD), so the comparison is made against a settled VREF. The dok_trip
   bench gives a rising trip of 2.76 to 2.90 V over 100 mismatch samples at
   each of the three corners (sigma 27 mV).
-- The comparator had no hysteresis, so ripple on a slow ramp near the trip
-  could toggle CORE_OK, and each rise restarts READY's count. A seventh
-  bottom unit of the divider is now shorted by MHY until CORE_OK is up. Once
-  it is up TD is 7/15 of VDDA, and CORE_OK drops only 0.22 to 0.24 V below
-  the rising trip (dok_hysteresis, same runs). MHY was first driven from DOK
-  itself. While the kick held VREF near VOK early in a fast ramp, 6/14 of
-  VDDA passed VREF, DOK rose and its own hysteresis held it there. On
-  ramp_10us at ff_85c_3v6 with -40 C, RUN then set with VREF at 1.07 V and
-  CORE_OK was high from 6.515 to 6.658 us at VDDA = 2.35 to 2.40 V. Driven
-  from the CORE_OK gate's NAND output, the hysteresis engages only once
-  CORE_OK is up.
 - With a resistor root the bias is weak while VDDA is low, and VOK trips
   lower. On a 1 ms ramp at ff_85c_3v6 the kick let go at VDDA = 0.95 V with
   VREF at 0.665 V. RUN now also needs DOK, and below that level the kick only
@@ -57,9 +46,23 @@ The first VOK detector ran on about 0.1 uA, and with VREF rising at 1 V/us
 it lagged by 0.15 V: the kick let go at 1.06 to 1.14 V. Three times the
 current brought the release down to 1.02 to 1.12 V on the 1 us ramp.
 
-With the kit's non-quasi-static model (rfmode=1) on the seven start-up
-devices of 3 um or longer, ramp_1us gives the same settling (2.24, 3.72 and
-1.29 us at tt, ss and ff) and lets go at 1.05 to 1.13 V.
+The eight start-up devices of 3 um or longer (MNB, MPSN, MNSS, MNV, MNYS,
+MNDC, MNT and MNDS) were rerun with the kit's non-quasi-static model
+(rfmode=1, set on each in a scratch copy of the netlist). ramp_1us gives
+the same settling as without it at tt_27c_3v3 (2.48 us) and at ff_85c_3v6
+(1.50 us), both also at 3.6 V on the ff corner, and lets go at the same VREF.
+Two runs abort with 'timestep too small' at an HBT of the extracted core,
+each within a few nanoseconds of CORE_OK's rise: ss_m40c_3v0 at 4.02 us and
+tt_27c_3v3 at 3.6 V at 2.41 us. The wake bench at ss_m40c_3v0 settles in
+4.42 us (4.41 us without), but its run at 3.6 V stopped on a time reversal
+in d_cosim. The same runs with rfmode=0 finish, and on
+a scratch variant with DOK hysteresis the abort came with MPSN alone under
+rfmode=1 and also with the other seven together, though never with smaller
+sets. That points at the solver rather than at one device, but it is not
+settled, so it stands in signoff/pending (nqs_sense).
+
+DOK still has no hysteresis: the failure note on the supply detector's
+hysteresis has the three attempts.
 
 Every figure is from signoff sim runs of the ramp, wake and dok_trip benches
 on the schematic (before fb_core was drawn) or with the extracted fb_core, at

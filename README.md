@@ -149,10 +149,10 @@ is still at VSS. The kick pauses whenever VREF is above VOK (about 0.93 V,
 above the level where the core holds itself up) and lets go for good when
 the RUN latch sets. RUN and CORE_OK wait until VOK has held for 0.2 to
 1.3 us and VDDA is above 2.33 times VREF (2.76 to 2.90 V over mismatch), so
-READY cannot rise while the supply is still below regulation. Once up,
-CORE_OK drops only when VDDA falls 0.22 to 0.24 V below that trip, so
-ripple at the threshold does not restart READY's count. During a slow
-supply ramp VREF still follows VDDA by about 1.4 mV/V until the ramp ends.
+READY cannot rise while the supply is still below regulation. The
+detector has no hysteresis yet, so ripple on a slow ramp at the trip can
+restart READY's count (signoff/pending). During a slow supply ramp VREF
+still follows VDDA by about 1.4 mV/V until the ramp ends.
 
 The trim latch stays open until the first CORE_OK after EN, so pins tied to
 VDDD are taken even when VDDD comes up last. It then holds its code through
