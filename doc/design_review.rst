@@ -214,8 +214,8 @@ findings.
        would never raise CORE_OK at VDDA = 3.0 V.
      - serious
      - DOK is a 1u/1u pair comparing 6/14 of VDDA with VREF, judged once
-       VREF is held. Rising trip 2.76 to 2.90 V, sigma 27 mV, over 100
-       samples at each corner.
+       VREF is held. Rising trip 2.77 to 2.90 V, sigma 23 mV, over 100
+       samples at each corner (CI run of commit 7c38001).
      - dok_trip (100 samples at each corner)
    * - 26
      - With EN high, a loss of CORE_OK (a VDDA dip) reopened the trim latch,

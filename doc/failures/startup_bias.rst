@@ -25,8 +25,8 @@ Two more faults showed on the way:
   would never have raised CORE_OK at 3.0 V. DOK is now a 1u/1u pair that
   compares 6/14 of VDDA with VREF, and CORE_OK also waits for VREF to be held
   (VOKD), so the comparison is made against a settled VREF. The dok_trip
-  bench gives a rising trip of 2.76 to 2.90 V over 100 mismatch samples at
-  each of the three corners (sigma 27 mV).
+  bench gives a rising trip of 2.77 to 2.90 V over 100 mismatch samples at
+  each of the three corners (sigma 23 mV, CI run of commit 7c38001).
 - With a resistor root the bias is weak while VDDA is low, and VOK trips
   lower. On a 1 ms ramp at ff_85c_3v6 the kick let go at VDDA = 0.95 V with
   VREF at 0.665 V. RUN now also needs DOK, and below that level the kick only
@@ -36,11 +36,11 @@ Two more faults showed on the way:
 DOK compares against VREF, so it can read high early while the kick is
 still lifting VREF, and only VOKD's delay keeps RUN and CORE_OK back then.
 On ramp_10us at tt_27c_3v3, 6/14 of VDDA stood up to 0.15 V above VREF
-below 2.5 V, yet RUN set at VDDA = 2.89 V with VREF at 1.196 V. Decks like
-ramp_10us with ramps of 3, 20, 40 and 60 us (scratch runs, not kept as
-benches) at the three corners, ss_m40c_3v0 at 85 C and ff_85c_3v6 at
--40 C all set RUN with VREF at 1.14 V or more and raised CORE_OK at
-VDDA = 2.82 V or more.
+below 2.5 V, yet RUN set at VDDA = 2.90 V with VREF at 1.196 V (CI run of
+commit 7c38001). Decks like ramp_10us with ramps of 3, 20, 40 and 60 us
+(scratch runs, not kept as benches) at the three corners, ss_m40c_3v0 at
+85 C and ff_85c_3v6 at -40 C all set RUN with VREF at 1.14 V or more and
+raised CORE_OK at VDDA = 2.83 V or more.
 
 The first VOK detector ran on about 0.1 uA, and with VREF rising at 1 V/us
 it lagged by 0.15 V: the kick let go at 1.06 to 1.14 V. Three times the

@@ -32,10 +32,10 @@ bench simulates its extracted netlist.
 ## Results
 
 The extracted column comes from one whole run of `signoff run
-signoff/flaband.toml` by `.ci/run` on a clean clone of commit a56b6c3, with
+signoff/flaband.toml` by `.ci/run` on a clean clone of commit 7c38001, with
 fb_core's extracted netlist (C only, from `make extracted`) in the whole IP
 and the other blocks as schematics. The schematic column comes from `make
-schematic-results` on commit 72f8eaf, which runs the same benches with
+schematic-results` on commit 848c2f4, which runs the same benches with
 fb_core's schematic (no wire loads). The untrimmed-offset row misses on the
 schematic: its 30 draws land on the devices in another order there, and the
 three-sigma figure moves by more than its margin between the two. Both cover
@@ -78,6 +78,8 @@ the three corners tt_27c_3v3, ss_m40c_3v0 (-40 C, 3.0 V) and ff_85c_3v6
 | READY after EN, 50 MHz | at most 10 us | 9.38 us | 9.40 us | ss | met |
 | VREF error where READY rises, 1 ms ramp | at most 1.2 mV | 1.18 mV | 1.18 mV | ff | met |
 | Code latched with VDDD last, pins tied | 8 | 8 | 8 | tt | met |
+| Code held through a loss of CORE_OK with EN high | 14 | 14 | 14 | tt | met |
+| VDDA where DOK lets CORE_OK rise, 100 mismatch samples at each corner | 2.5 to 3.0 V | the same run (no fb_core in the bench) | 2.77 to 2.90 V | ff, sample 84 | met |
 
 signoff marks every row of flaband.toml "on the schematic", because the
 blocks other than fb_core are not drawn yet, although fb_core is extracted in
@@ -148,7 +150,7 @@ VC to two diode drops, so no collector can rise 1.5 V above an emitter that
 is still at VSS. The kick pauses whenever VREF is above VOK (about 0.93 V,
 above the level where the core holds itself up) and lets go for good when
 the RUN latch sets. RUN and CORE_OK wait until VOK has held for 0.2 to
-1.3 us and VDDA is above 2.33 times VREF (2.76 to 2.90 V over mismatch), so
+1.3 us and VDDA is above 2.33 times VREF (2.77 to 2.90 V over mismatch), so
 READY cannot rise while the supply is still below regulation. The
 detector has no hysteresis yet, so ripple on a slow ramp at the trip can
 restart READY's count (signoff/pending). During a slow supply ramp VREF
@@ -182,7 +184,7 @@ make test    # draws and extracts fb_core, unit tests, then signoff run on every
 
 `make test` needs numpy, matplotlib and pytest for python3 (`.ci/run`
 installs them). The specification names scipy as well, but no measurement
-needs it yet. CI took 11.5 minutes on 8 cores. Outside CI, `make plots`
+needs it yet. CI took 7.5 minutes on 8 cores (commit 7c38001). Outside CI, `make plots`
 remakes doc/rejection_cc.png, `make layout-png` draws doc/fb_core_layout.png
 from the GDS, `make crossings` writes doc/crossings.rst and `make
 schematic-results` runs every bench on fb_core's schematic.
