@@ -14,8 +14,8 @@ benches at the crossings of the ranges and through fast ramps and power
 sequences. Their figures before the fix are that review's, and after it
 they are from the benches named, with the first extracted fb_core. The
 start-up and the trim latch changed the architecture, so the changed parts
-went to a reviewer who had no part in them; cases 25 onward are its
-findings.
+went to a reviewer who had no part in them; cases 25 to 27 are its
+findings, and cases 28 to 30 come from a second review of the logic alone.
 
 .. list-table::
    :header-rows: 1
@@ -112,8 +112,8 @@ findings.
      - Releasing RST_N with EN high locked code 8 into the trim latch.
      - serious
      - The code-8 reset was removed. The latch follows TRIM while core_en is
-       low, reset included, and until the enabled core first reports
-       CORE_OK (cases 20 and 26).
+       low, reset included, and until the enabled core reports CORE_OK
+       (case 20).
      - reset_release_code (TRIM = 14, EN high, RST_N released)
    * - 13
      - During a slow supply ramp CORE_OK rose at about 1.8 V of VDDA, so
@@ -178,8 +178,7 @@ findings.
      - VDDD rising 5 us after VDDA with EN, RST_N and TRIM3 tied to it:
        code 0 latched at every corner, VREF 29 to 50 mV low.
      - serious
-     - The trim latch stays open until the enabled core first reports
-       CORE_OK, then holds until core_en falls (case 26).
+     - The trim latch stays open until the enabled core reports CORE_OK.
      - vddd_last_code and held_code in logic_cases
    * - 21
      - ramp_1us at ff, -40 C, 3.6 V stopped with 'timestep too small' under
@@ -221,11 +220,10 @@ findings.
      - With EN high, a loss of CORE_OK (a VDDA dip) reopened the trim latch,
        so a TRIM change during the frame moved VREF by 28 to 39 mV.
      - serious
-     - A second latch, trim_held, sets on the first CORE_OK of an enable
-       and clears only with core_en. The trim latch follows TRIM only while
-       it is clear.
-     - reload_code in logic_cases (CORE_OK drops for 200 ns after TRIM
-       changed)
+     - Not fixed. A second latch that held the code until core_en fell was
+       tried and withdrawn (case 28). The reload happens only while READY
+       is low and recounting, and TRIM must be static while EN is high.
+     - reload_code in logic_cases, a listed miss in signoff/pending
    * - 27
      - DOK had no hysteresis, so ripple on a slow ramp at the trip could
        toggle CORE_OK and restart READY's count.
@@ -236,7 +234,40 @@ findings.
        detector's hysteresis).
      - Listed in signoff/pending (core_ok_hysteresis).
 
-The same review saw two more things. On slow, cold ramps the kick pauses
+   * - 28
+     - The held trim latch of case 26 (trim_held, cleared only by core_en):
+       with EN and RST_N tied to VDDD, core_en never falls after VDDD comes
+       up, so trim_held keeps its power-up state. Icarus latched X, or code 0
+       with trim_held powered up set, and READY rose.
+     - serious
+     - trim_held was withdrawn and the single latch restored; case 26 stays
+       open.
+     - vddd_last_code in logic_cases; the Icarus cases of the review were not
+       kept in the project
+   * - 29
+     - READY comes 302 clocks (6.04 us at 50 MHz) after CORE_OK, so the
+       10 us limit holds only while CORE_OK rises within 3.96 us of EN.
+     - minor
+     - No change. The slowest corner raises CORE_OK 3.37 us after EN (top
+       at ss_m40c_3v0, CI run of commit 7c38001).
+     - ready_time (9.40 us at ss_m40c_3v0)
+   * - 30
+     - In Icarus, with every input at 0 from time 0 and the clock stopped,
+       clear_n never has a falling edge, so count and READY stay X once the
+       clock starts. Real flops hold their clear while it is low.
+     - minor
+     - Not built yet. The logic's reset test in Icarus comes with the third
+       step and must drive this sequence.
+     - Listed in signoff/pending (flaband:spec:logic_reset)
+
+Cases 28 to 30 come from a second review, of the logic alone after the
+held latch of case 26, which drove its own Icarus benches through enable,
+reset, CORE_OK and power sequences and found nothing else wrong. It also
+checked that trim_held's latch, once mapped to the kit's cells, kept its
+hold margin (37 ps at the fast corner), a figure that no timing check
+covers.
+
+The first review saw two more things. On slow, cold ramps the kick pauses
 and restarts at VOK while VDDA is still below the DOK level. That is safe:
 ramp_1ms at ff_85c_3v6 with -40 C paused it 166 times, and no collector
 rose above 0.86 V. That run had earlier stopped in its post-processing on a

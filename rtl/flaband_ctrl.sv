@@ -2,10 +2,10 @@
 
 // Enable, trim latch and wake-up timer of the Flaband reference. The core is
 // enabled straight from en and rst_n, with no clock. The trim latch follows
-// trim until the enabled core first reports core_ok, so a code on pins that
-// rise with VDDD is taken even when en rises at the same instant, and then
-// holds it until core_en falls, through any later loss of core_ok. READY rises
-// once core_ok has been seen for WAKE_CYCLES clocks and drops at once with en,
+// trim until the enabled core reports core_ok, so a code on pins that rise
+// with VDDD is taken even when en rises at the same instant. A loss of core_ok
+// with en high opens it again, while READY is low. READY rises once
+// core_ok has been seen for WAKE_CYCLES clocks and drops at once with en,
 // rst_n or core_ok.
 module flaband_ctrl #(
     parameter int WAKE_CYCLES = 300
@@ -29,7 +29,6 @@ module flaband_ctrl #(
   localparam int COUNT_WIDTH = count_width(WAKE_CYCLES);
 
   logic                   clear_n;
-  logic                   trim_held;
   logic [1:0]             ok_sync;
   logic                   ok_synced;
   logic [COUNT_WIDTH-1:0] count;
@@ -41,13 +40,9 @@ module flaband_ctrl #(
   // Enabled core up
   assign clear_n = core_en & core_ok;
 
-  // Trim latch, open until the enabled core is first up
+  // Trim latch, open until the enabled core is up
   always_latch
-    if (!core_en)     trim_held = 1'b0;
-    else if (core_ok) trim_held = 1'b1;
-
-  always_latch
-    if (!trim_held) trim_q = trim;
+    if (!clear_n) trim_q = trim;
 
   // core_ok synchroniser
   // The pair is a reset synchroniser: core_ok and core_en clear it at once,

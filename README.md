@@ -78,7 +78,7 @@ the three corners tt_27c_3v3, ss_m40c_3v0 (-40 C, 3.0 V) and ff_85c_3v6
 | READY after EN, 50 MHz | at most 10 us | 9.38 us | 9.40 us | ss | met |
 | VREF error where READY rises, 1 ms ramp | at most 1.2 mV | 1.18 mV | 1.18 mV | ff | met |
 | Code latched with VDDD last, pins tied | 8 | 8 | 8 | tt | met |
-| Code held through a loss of CORE_OK with EN high | 14 | 14 | 14 | tt | met |
+| Code held through a loss of CORE_OK with EN high | 14 | 5 | 5 | tt | missed, listed |
 | VDDA where DOK lets CORE_OK rise, 100 mismatch samples at each corner | 2.5 to 3.0 V | the same run (no fb_core in the bench) | 2.77 to 2.90 V | ff, sample 84 | met |
 
 signoff marks every row of flaband.toml "on the schematic", because the
@@ -137,7 +137,7 @@ schematic.
 | CLK | VDDD | input | READY's clock, up to 50 MHz; must be static while EN is low |
 | RST_N | VDDD | input | asynchronous reset, active low; holds the core powered down |
 | EN | VDDD | input | enable, asynchronous; wakes the core without CLK |
-| TRIM[3:0] | VDDD | input | trim code, followed until the enabled core first reports CORE_OK, then held until EN or RST_N falls; keep it static from EN until READY |
+| TRIM[3:0] | VDDD | input | trim code, followed while the enabled core is not reporting CORE_OK; keep it static while EN is high |
 | READY | VDDD | output | high once CORE_OK has been seen for 300 clocks |
 
 A higher code gives a higher VREF, and code 8 is the middle. The trim target
@@ -156,11 +156,11 @@ detector has no hysteresis yet, so ripple on a slow ramp at the trip can
 restart READY's count (signoff/pending). During a slow supply ramp VREF
 still follows VDDA by about 1.4 mV/V until the ramp ends.
 
-The trim latch stays open until the first CORE_OK after EN, so pins tied to
-VDDD are taken even when VDDD comes up last. It then holds its code through
-any later loss of CORE_OK until EN or RST_N falls. Keep TRIM static from EN
-until READY, because a change just before CORE_OK steps VREF as READY's
-count begins, and the count does not allow for that settling.
+The trim latch stays open until CORE_OK, so pins tied to VDDD are taken
+even when VDDD comes up last. It opens again if CORE_OK drops with EN high,
+as on a VDDA dip, and READY then drops and counts again. Keep TRIM static
+while EN is high, because a change is taken at the next loss of CORE_OK,
+or just before READY's count begins.
 
 The design notes are in doc/: the review table in doc/design_review.rst, the
 crossings in doc/crossings.rst and one note for each design failure met on
