@@ -32,7 +32,7 @@ bench simulates its extracted netlist.
 ## Results
 
 The extracted column comes from one whole run of `signoff run
-signoff/flaband.toml` by `.ci/run` on a clean clone of commit 7c38001, with
+signoff/flaband.toml` by `.ci/run` on a clean clone of commit 815742f, with
 fb_core's extracted netlist (C only, from `make extracted`) in the whole IP
 and the other blocks as schematics. The schematic column comes from `make
 schematic-results` on commit 848c2f4, which runs the same benches with
@@ -184,7 +184,7 @@ make test    # draws and extracts fb_core, unit tests, then signoff run on every
 
 `make test` needs numpy, matplotlib and pytest for python3 (`.ci/run`
 installs them). The specification names scipy as well, but no measurement
-needs it yet. CI took 7.5 minutes on 8 cores (commit 7c38001). Outside CI, `make plots`
+needs it yet. CI took 8.5 minutes on 8 cores (commit 815742f). Outside CI, `make plots`
 remakes doc/rejection_cc.png, `make layout-png` draws doc/fb_core_layout.png
 from the GDS, `make crossings` writes doc/crossings.rst and `make
 schematic-results` runs every bench on fb_core's schematic.
