@@ -101,14 +101,15 @@ run
 * after RST_N rises with EN high, after TRIM changes with the core up, after
 * CORE_OK drops and returns with EN high, and at the end of the VDDD-last case.
 define bit(pin, window) vecmin((pin gt half_vddd) * window + (1 - window))
+define code(window) 8 * bit(v(TRIMQ3), window) + 4 * bit(v(TRIMQ2), window) + 2 * bit(v(TRIMQ1), window) + bit(v(TRIMQ0), window)
 let read_window = (time ge read_s) * (time lt (read_s + 50n))
 let hold_window = (time ge hold_s) * (time lt (hold_s + 50n))
 let reload_window = (time ge reload_s) * (time lt (reload_s + 50n))
 let last_window = time ge (end_s - 50n)
-let reset_release_code = 8 * bit(v(TRIMQ3), read_window) + 4 * bit(v(TRIMQ2), read_window) + 2 * bit(v(TRIMQ1), read_window) + bit(v(TRIMQ0), read_window)
-let held_code = 8 * bit(v(TRIMQ3), hold_window) + 4 * bit(v(TRIMQ2), hold_window) + 2 * bit(v(TRIMQ1), hold_window) + bit(v(TRIMQ0), hold_window)
-let reload_code = 8 * bit(v(TRIMQ3), reload_window) + 4 * bit(v(TRIMQ2), reload_window) + 2 * bit(v(TRIMQ1), reload_window) + bit(v(TRIMQ0), reload_window)
-let vddd_last_code = 8 * bit(v(TRIMQ3), last_window) + 4 * bit(v(TRIMQ2), last_window) + 2 * bit(v(TRIMQ1), last_window) + bit(v(TRIMQ0), last_window)
+let reset_release_code = code(read_window)
+let held_code = code(hold_window)
+let reload_code = code(reload_window)
+let vddd_last_code = code(last_window)
 
 * Wake times
 * Crossings are taken from the samples, with -1 standing for none, so that no

@@ -24,7 +24,7 @@ Cok core_ok 0 5f
 .control
 set num_threads=1
 set wr_singlescale
-* 15 digits, so time points a femtosecond apart near a breakpoint print apart
+* 15 digits: at nine, two close time points near a breakpoint can print as one
 set numdgt=15
 save vref core_ok vdda vddd vce_max vce_min kick mg_over run
 tran $&step_s $&t_end_s 0 $&step_s

@@ -18,7 +18,7 @@ Ven en_src 0 pwl(0 0 {t_en1} 0 {t_en1 + edge} {vddd} {t_off} {vddd} {t_off + edg
 .control
 set num_threads=1
 set wr_singlescale
-* 15 digits, so time points a femtosecond apart near a breakpoint print apart
+* 15 digits: at nine, two close time points near a breakpoint can print as one
 set numdgt=15
 save vref vdda vce_max vce_min kick mg_over run
 tran 5n $&t_end_s 0 20n
