@@ -54,13 +54,21 @@ module flaband_ctrl #(
   assign ok_synced = ok_sync[1];
 
   // Wake counter
-  always_ff @(posedge clk or negedge ok_synced)
-    if (!ok_synced) begin
+  // Held clear on every clock until the synchroniser releases. Written with
+  // ok_synced as the condition to count, so an unknown synchroniser after a
+  // power-up with the clock stopped clears the count rather than spreading X.
+  always_ff @(posedge clk or negedge clear_n)
+    if (!clear_n) begin
       count <= '0;
       done  <= 1'b0;
-    end else if (!done) begin
-      if (count == COUNT_WIDTH'(WAKE_CYCLES - 1)) done <= 1'b1;
-      else                                        count <= count + 1'b1;
+    end else if (ok_synced) begin
+      if (!done) begin
+        if (count == COUNT_WIDTH'(WAKE_CYCLES - 1)) done <= 1'b1;
+        else                                        count <= count + 1'b1;
+      end
+    end else begin
+      count <= '0;
+      done  <= 1'b0;
     end
 
   assign ready = done & core_en & core_ok;
