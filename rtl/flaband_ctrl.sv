@@ -38,7 +38,10 @@ module flaband_ctrl #(
   assign core_en = en & rst_n;
 
   // Enabled core up
-  assign clear_n = core_en & core_ok;
+  // always_comb rather than assign: its run at time zero gives the clears a
+  // falling edge in simulation when the pins start low, as the level-held
+  // clear of the real flops does.
+  always_comb clear_n = core_en & core_ok;
 
   // Trim latch, open until the enabled core is up
   always_latch
