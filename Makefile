@@ -89,5 +89,14 @@ crossings: netlists rtl extracted
 .PHONY: schematic-results
 schematic-results: netlists rtl
 	signoff sim signoff/flaband.toml top trim_mc drift trim rejection cout wake ramp_1us ramp_10us \
-	  ramp_100us ramp_1ms current loop startup logic_cases cc_sizing fb_ls_tb fb_startup_ramp dok_trip \
+	  ramp_100us ramp_1ms current loop startup logic_cases cc_sizing fb_ls_tb fb_startup_ramp dok_trip model \
 	  --schematic --out build/schematic
+
+# the behavioural model alone at typical: a long supply-ripple record and a wake-up
+# every frame, from the parameters the model bench leaves (outside CI)
+MODEL_PARAMETERS := build/model/spec/model/$(TYPICAL)/model_parameters.txt
+
+.PHONY: model-records
+model-records: netlists rtl extracted
+	signoff sim signoff/flaband.toml model --corner $(TYPICAL) --out build/model
+	python3 -m flaband.model_records $(MODEL_PARAMETERS) build/model_records doc/model_records.png

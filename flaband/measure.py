@@ -194,3 +194,135 @@ def high_while(flag, threshold, condition):
     if condition.shape != flag.shape:
         raise MeasureError("flag and condition differ in length")
     return bool(np.any((flag > threshold) & condition))
+
+
+def rising_crossings(time, value, threshold):
+    """Times where `value` rises through `threshold`, interpolated as for falling_crossings."""
+    return falling_crossings(time, -np.asarray(value, dtype=float), -np.asarray(threshold, dtype=float))
+
+
+def temperature_terms(temperature, value, about=27.0):
+    """Level, first and second temperature terms of a least-squares parabola about `about`."""
+    temperature, value = _curve(temperature, value, least=3)
+    if not temperature[0] <= about <= temperature[-1]:
+        raise MeasureError(f"{about} C lies outside the sweep")
+    second, first, level = np.polyfit(temperature - about, value, 2)
+    return float(level), float(first), float(second)
+
+
+def slew_and_delay(time, value, start, final, low=0.2, high=0.6):
+    """Slew rate between two fractions of `final` on the first rise after `start`, and the delay.
+
+    The delay runs from `start` to where the slew line, extended back, meets zero.
+    """
+    time, value = _curve(time, value)
+    if final <= 0:
+        raise MeasureError(f"final value {final} is not positive")
+    if not 0 < low < high < 1:
+        raise MeasureError(f"fractions {low} and {high} must rise within 0 to 1")
+    after = time >= start
+    if after.sum() < 2:
+        raise MeasureError(f"start {start} leaves no waveform")
+    edges = []
+    for fraction in (low, high):
+        rises = rising_crossings(time[after], value[after], fraction * final)
+        if not len(rises):
+            raise MeasureError(f"the waveform never rises through {fraction:g} of {final:g}")
+        edges.append(rises[0])
+    if edges[1] <= edges[0]:
+        raise MeasureError("the waveform steps over its two fractions at once")
+    slope = (high - low) * final / (edges[1] - edges[0])
+    return float(slope), float(edges[0] - low * final / slope - start)
+
+
+def decay_time_constant(time, value, start, high=0.5, low=0.1):
+    """Time constant of a fall after `start`, from its first crossings of two fractions of its start value."""
+    time, value = _curve(time, value)
+    if not 0 < low < high < 1:
+        raise MeasureError(f"fractions {low} and {high} must rise within 0 to 1")
+    after = time >= start
+    if after.sum() < 2:
+        raise MeasureError(f"start {start} leaves no waveform")
+    t, v = time[after], value[after]
+    initial = np.interp(start, time, value)
+    if initial <= 0:
+        raise MeasureError(f"the waveform starts at {initial} and cannot fall to a fraction of it")
+    edges = []
+    for fraction in (high, low):
+        falls = falling_crossings(t, v, fraction * initial)
+        if not len(falls):
+            raise MeasureError(f"the waveform never falls through {fraction:g} of {initial:g}")
+        edges.append(falls[0])
+    return float((edges[1] - edges[0]) / math.log(high / low))
+
+
+def pair_response(frequency, pairs):
+    """Product of (1 + j f/zero) / (1 + j f/pole) over (pole, zero) pairs in hertz."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.ones(frequency.shape, dtype=complex)
+    for pole, zero in pairs:
+        if not (pole > 0 and zero > 0):
+            raise MeasureError(f"pole {pole} and zero {zero} must be positive")
+        response *= (1 + 1j * frequency / zero) / (1 + 1j * frequency / pole)
+    return response
+
+
+def fit_pole_zero_pairs(frequency, response, seeds, iterations=300):
+    """Real (pole, zero) pairs in hertz whose product fits a complex response.
+
+    Levenberg-Marquardt on the complex logarithm, so magnitude in dB and phase
+    weigh alike. Each frequency stays within a decade of two beyond the sweep,
+    because a pair whose pole and zero coincide is free to wander. Returns the
+    pairs and the worst magnitude error in dB.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != response.shape:
+        raise MeasureError(f"frequency and response differ in shape: {frequency.shape} and {response.shape}")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
+        raise MeasureError("nan or inf in the response")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies must be positive and rise")
+    if np.any(response == 0):
+        raise MeasureError("a zero response has no logarithm")
+    seeds = np.asarray(seeds, dtype=float)
+    if seeds.ndim != 2 or seeds.shape[1] != 2 or not np.all(seeds > 0):
+        raise MeasureError("seeds must be positive (pole, zero) pairs")
+    if len(frequency) < 2 * seeds.size:
+        raise MeasureError(f"{len(frequency)} points are too few for {len(seeds)} pairs")
+
+    lowest, highest = math.log10(frequency[0]) - 2, math.log10(frequency[-1]) + 2
+    target = np.log(response)
+
+    def residual(x):
+        difference = np.log(pair_response(frequency, 10 ** x.reshape(-1, 2))) - target
+        # the phase of a logarithm wraps, so compare it on the principal branch
+        phase = np.angle(np.exp(1j * difference.imag))
+        return np.concatenate([difference.real, phase])
+
+    x = np.clip(np.log10(seeds.ravel()), lowest, highest)
+    r = residual(x)
+    damping = 1e-2
+    for _ in range(iterations):
+        jacobian = np.empty((len(r), len(x)))
+        for k in range(len(x)):
+            step = np.zeros(len(x))
+            step[k] = 1e-6
+            jacobian[:, k] = (residual(x + step) - r) / 1e-6
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ r
+        trial = np.clip(x - np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), gradient),
+                        lowest, highest)
+        r_trial = residual(trial)
+        if r_trial @ r_trial < r @ r:
+            x, r = trial, r_trial
+            damping = max(damping / 3, 1e-9)
+        else:
+            damping *= 4
+            if damping > 1e9:
+                break
+    if not np.all(np.isfinite(x)):
+        raise MeasureError("the fit diverged")
+    pairs = [tuple(float(value) for value in pair) for pair in 10 ** x.reshape(-1, 2)]
+    error_db = 20 / math.log(10) * np.abs(r[:len(frequency)]).max()
+    return pairs, float(error_db)

@@ -83,8 +83,8 @@ the three corners tt_27c_3v3, ss_m40c_3v0 (-40 C, 3.0 V) and ff_85c_3v6
 
 signoff marks every row of flaband.toml "on the schematic", because the
 blocks other than fb_core are not drawn yet, although fb_core is extracted in
-every run (`signoff/pending`, extracted_rows). The behavioural model, the
-logic's self-checking bench, reset test and OpenROAD flow are not built yet.
+every run (`signoff/pending`, extracted_rows). The logic's self-checking
+bench, reset test and OpenROAD flow are not built yet.
 Every row that is not met, and every part not yet built, stands in
 `signoff/pending` with its reason, and CI prints that list.
 
@@ -168,6 +168,49 @@ the way in doc/failures/. doc/rejection_cc.png shows the rejection with and
 without CC, from the extracted core at tt (the cc_sizing bench, by `make
 plots`).
 
+## Behavioural model
+
+model/flaband.va is a Verilog-A model of the analog IP for system simulation,
+compiled with OpenVAF. Its pins are VDDA, VSS, VREF and EN, where EN is the
+core enable at VDDD levels (EN_CORE of `flaband`, without the logic). VREF is
+a real node: the model holds it at its level through Gm and puts Cout on it,
+so whatever the integrator hangs on VREF (the 5 pF of the converters, say)
+joins the output pole as it does on silicon.
+
+| Parameter | Unit | Meaning |
+|---|---|---|
+| vref27, tc1, tc2 | V, V/K, V/K^2 | VREF at 27 C at the part's trim code, and its first and second temperature terms about 27 C |
+| vdda_nominal | V | supply at which the level holds; VREF moves by 1/(Gm ro) of any difference |
+| gm, ro | S, ohm | VREF's closed-loop conductance, and MP1's output resistance that lets ripple in |
+| cdd, cout | F | VREF's coupling to VDDA, and the on-chip capacitance at VREF without the load |
+| gate_pole, gate_zero, base_pole, base_zero | Hz | the mirror gate's and B's pole-zero pairs in the ripple current |
+| islew, start_delay, rpd | A, s, ohm | the core's slew current, the start-up's delay from EN, and the power-down pull on VREF |
+| en_threshold | V | EN's switching level, half of VDDD |
+
+Ripple reaches VREF as a current v_dd (1/ro + s Cdd), shaped by the two
+pairs, which are RC nodes inside the model. With Cout = Gm ro Cdd the zero and
+the output pole cancel and the rejection stays at Gm ro, as on the
+transistors. A wake-up is continuous: an RC on EN gives the start-up's delay,
+then a tanh-limited Gm slews VREF at islew and settles it with Cout/Gm. The
+model is continuous-time only, so it carries no events or timers.
+
+The model bench (`signoff sim signoff/flaband.toml model --corner NAME`)
+takes every parameter from the blocks at that corner and leaves them in
+model_parameters.txt. Gm, ro, Cdd and Cout come from the ripple and the
+admittance at VREF, the two pairs from a fit of the ripple current above
+1 MHz (seeded where MG stops following VDDA and where B starts to pick up
+ripple), the level and its terms from the drift sweep at the code the part
+takes, and the wake-up terms from a transient from EN. It then runs the
+rejection deck on the model and on the transistors and prints both. The
+real pairs cannot follow the 1 dB dip near 20 MHz, so above 10 MHz the model
+can read up to 1.7 dB high, while it agrees to 0.1 dB at 1 MHz. The model
+also settles from EN 0.1 to 0.3 us later than the transistors, because the
+tanh hands over from slewing sooner than the core does.
+
+`make model-records` runs the model alone at typical for 10 ms with 50 mV of
+ripple at 30 kHz and at 1 MHz on VDDA, and through five 1 ms frames with EN
+low for the first 50 us of each, and draws doc/model_records.png.
+
 ## Set-up and tests
 
 The machine must have ngspice 45, xschem, Icarus Verilog, Magic, a Python
@@ -186,8 +229,9 @@ make test    # draws and extracts fb_core, unit tests, then signoff run on every
 installs them). The specification names scipy as well, but no measurement
 needs it yet. CI took 8.5 minutes on 8 cores (commit 815742f). Outside CI, `make plots`
 remakes doc/rejection_cc.png, `make layout-png` draws doc/fb_core_layout.png
-from the GDS, `make crossings` writes doc/crossings.rst and `make
-schematic-results` runs every bench on fb_core's schematic.
+from the GDS, `make crossings` writes doc/crossings.rst, `make
+model-records` draws doc/model_records.png, and `make schematic-results`
+runs every bench on fb_core's schematic.
 
 | Folder | Holds |
 |---|---|
@@ -196,7 +240,8 @@ schematic-results` runs every bench on fb_core's schematic.
 | rtl/ | flaband_ctrl.sv |
 | layout/ | fb_core.tcl (Magic), the EXTBlock and extracted-model scripts, the rule check |
 | crossings/ | the configuration of the crossings, which adds corners to the sign-off one |
-| benches/ | ngspice decks and the command benches (trim_mc, drift, cc_sizing) |
-| flaband/ | measurements (drift, rejection, settling, loop gain), post-processing and plots |
+| model/ | flaband.va, the behavioural model |
+| benches/ | ngspice decks and the command benches (trim_mc, drift, cc_sizing, model) |
+| flaband/ | measurements (drift, rejection, settling, loop gain, model fits), post-processing, plots and the model's records |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest cases, and the planted faults as patches |
