@@ -30,8 +30,9 @@ def at(frequency, values, hertz):
 
 def without_cc(netlist, folder):
     text = Path(netlist).read_text()
-    # CC is the only cap_cmim in the IP, named CC_n in the schematic and renumbered when extracted
-    stripped, count = re.subn(r"^X\S+ .*\bcap_cmim\b.*\n", "", text, flags=re.M)
+    # CC is every cap_cmim on VREF, named CC_n in the schematic and renumbered when
+    # extracted; the start-up's own cap_cmim (XCD) stays
+    stripped, count = re.subn(r"^X\S+ (VREF \S+|\S+ VREF) cap_cmim\b.*\n", "", text, flags=re.M)
     if count == 0:
         raise MeasureError(f"{netlist}: no CC units to remove")
     path = folder / "cells_without_cc.spice"
