@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists rtl test run plots
+.PHONY: all netlists rtl test run plots logic-netlist
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -28,16 +28,25 @@ RTL_VVP := build/rtl/flaband_ctrl.vvp
 
 rtl: $(RTL_VVP)
 
-$(RTL_VVP): rtl/flaband_ctrl.sv
+RTL := rtl/flaband_ctrl.sv rtl/flaband_clock_gate.sv
+
+$(RTL_VVP): $(RTL)
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -o $@ $< || { rm -f $@; echo "iverilog failed on $<" >&2; exit 1; }
+	iverilog -g2012 -Wall -o $@ $(RTL) || { rm -f $@; echo "iverilog failed on $(RTL)" >&2; exit 1; }
 	@test -s $@
+
+# control logic through the stock flow, typed out over the kit's cells
+LOGIC_RESULTS := build/flow/results/ihp-sg13g2/flaband_ctrl/base
+
+logic-netlist:
+	python3 flow/run.py build/flow
+	python3 flow/to_spice.py $(LOGIC_RESULTS)/6_final.v build/logic/flaband_ctrl_cells.spice
 
 # unit tests, then every sign-off configuration; the pending list is printed either way
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_27c_3v3
 
-test: netlists rtl gds extracted
+test: netlists rtl gds extracted logic-netlist
 	python3 -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	  echo "signoff/pending:"; cat signoff/pending; exit $$status
@@ -48,10 +57,16 @@ run: netlists rtl
 	signoff sim signoff/flaband.toml wake --corner $(TYPICAL)
 	signoff sim signoff/flaband.toml rejection --corner $(TYPICAL)
 
-# datasheet plots from typical runs
-plots: netlists rtl
+# datasheet plots: CC sizing at typical, and the model bench at every corner, which
+# leaves the drift sweep, the trim codes at 27 C, both rejection curves and both wake-ups
+plots: netlists rtl extracted
 	signoff sim signoff/flaband.toml cc_sizing --corner $(TYPICAL) --out build/plots/cc_sizing
 	python3 -m flaband.plots rejection build/plots/cc_sizing doc/rejection_cc.png
+	signoff sim signoff/flaband.toml model -j 3 --out build/plots/model
+	python3 -m flaband.plots temperature build/plots/model doc/vref_temperature.png
+	python3 -m flaband.plots corners build/plots/model doc/rejection_corners.png
+	python3 -m flaband.plots wake build/plots/model doc/wake.png
+	python3 -m flaband.plots trim build/plots/model doc/vref_trim.png
 
 # drawn core: Magic runs the script in a fresh folder, since `load` would pick up any
 # stale fb_core.mag there, then the rppd strips get their EXTBlock

@@ -1,49 +1,88 @@
-* Flaband supply current: enabled and powered down from transient averages, inputs static
+* Flaband supply current as delivered: powered down with the pins static, enabled with CLK at 50 MHz
+* CLK starts once the core is up at every corner, so the window sees READY's count running,
+* the busiest state of the logic. A full count of the cell netlist beside the analog core
+* would take ngspice over 40 minutes.
 .include $ROOT/spice/flaband.spice
+.include $ROOT/spice/flaband_ctrl_cells.spice
+.include $ROOT/spice/flaband_top.spice
 
-.param vddd_on=1
+.param vddd_on = 1
+.param t_en = 20u
+.param t_clock = {t_en + 4.5u}
+.param t_end = {t_en + 6u}
+.param period = 20n
+.param edge = 200p
+* CLK's own edges: 1 ns, as from a long 1.2 V clock line. With 200 ps edges the cell
+* netlist's transistors stopped ngspice with 'timestep too small' while clocked.
+.param clock_edge = 1n
+.csparam t_en_s = {t_en}
+.csparam t_end_s = {t_end}
+.csparam half_vddd = {vddd / 2}
+
 Vdda vdda 0 {vdd}
-Vddd vddd 0 {vddd*vddd_on}
-Ven en_src 0 pwl(0 0 60u 0 60.002u {vddd*vddd_on})
+Vddd vddd 0 {vddd * vddd_on}
+
+* pins through 1k: reset released, code 8, CLK static until the core is up
+Vrst rst_src 0 {vddd * vddd_on}
+Rrst rst_src rst_n 1k
+Ven en_src 0 pwl(0 0 {t_en} 0 {t_en + edge} {vddd * vddd_on})
 Ren en_src en 1k
-Vt3 t3_src 0 {vddd*vddd_on}
-Rt3 t3_src t3 1k
-Rt2 t2 0 1k
-Rt1 t1 0 1k
-Rt0 t0 0 1k
+Vclk clk_src 0 pulse(0 {vddd * vddd_on} {t_clock} {clock_edge} {clock_edge} {period / 2 - clock_edge} {period})
+Rclk clk_src clk 1k
+Vt3 t3_src 0 {vddd * vddd_on}
+Rt3 t3_src trim3 1k
+Rt2 trim2 0 1k
+Rt1 trim1 0 1k
+Rt0 trim0 0 1k
 
-Xdut vdda vddd 0 vref en t3 t2 t1 t0 core_ok flaband
+Xdut vdda vddd 0 vref clk rst_n en trim3 trim2 trim1 trim0 ready flaband_top
 Cload vref 0 5p
-Cok core_ok 0 5f
+Cready ready 0 20f
 
-.options method=gear reltol=1e-4
+* trtol=1: with the cell netlist and fb_pwr in the IP, the default of 7 took steps of
+* 50 ns into the start-up's VOKD edge and stopped at an HBT with 'timestep too small'.
+.options method=gear reltol=1e-4 trtol=1
 .control
 set num_threads=1
-save vref i(vdda) i(vddd)
-tran 10n 150u
-meas tran vdda_off avg i(vdda) from=30u to=60u
-meas tran vddd_off avg i(vddd) from=30u to=60u
-meas tran vdda_on avg i(vdda) from=110u to=150u
-meas tran vddd_on avg i(vddd) from=110u to=150u
-meas tran vref_on avg v(vref) from=140u to=150u
+save vref xdut.vddl i(vdda) i(vddd)
+tran 10n $&t_end_s 0 10n
+
+* powered down, every pin static
+let t_off_from = t_en_s - 10u
+meas tran vdda_off avg i(vdda) from=$&t_off_from to=$&t_en_s
+meas tran vddd_off avg i(vddd) from=$&t_off_from to=$&t_en_s
+
+* enabled, 50 MHz: the last 1 us, a whole number of periods, while READY's count runs
+let t_on_from = t_end_s - 1u
+meas tran vdda_on avg i(vdda) from=$&t_on_from to=$&t_end_s
+meas tran vddd_on avg i(vddd) from=$&t_on_from to=$&t_end_s
+meas tran vref_on avg v(vref) from=$&t_on_from to=$&t_end_s
 let on_ua = -(vdda_on + vddd_on) * 1e6
 let off_na = -(vdda_off + vddd_off) * 1e9
 let off_vdda_na = -vdda_off * 1e9
 let off_vddd_na = -vddd_off * 1e9
 let on_vdda_ua = -vdda_on * 1e6
+let on_vddd_ua = -vddd_on * 1e6
 echo "on_ua = $&on_ua"
 echo "on_vdda_ua = $&on_vdda_ua"
+echo "on_vddd_ua = $&on_vddd_ua"
 echo "off_na = $&off_na"
 echo "off_vdda_na = $&off_vdda_na"
 echo "off_vddd_na = $&off_vddd_na"
 echo "vref_on_v = $&vref_on"
 
-* power-down with VDDD absent
-alterparam vddd_on=0
+* the logic's switched supply: low while powered down, its droop while clocked
+meas tran vddl_off avg v(xdut.vddl) from=$&t_off_from to=$&t_en_s
+meas tran vddl_min min v(xdut.vddl) from=$&t_on_from to=$&t_end_s
+echo "vddl_off_v = $&vddl_off"
+echo "vddl_min_v = $&vddl_min"
+
+* power-down with VDDD absent, every pin at 0
+alterparam vddd_on = 0
 reset
-tran 10n 60u
-meas tran vdda_absent avg i(vdda) from=30u to=60u
-meas tran vref_absent max v(vref) from=30u to=60u
+tran 10n 30u
+meas tran vdda_absent avg i(vdda) from=15u to=30u
+meas tran vref_absent max v(vref) from=15u to=30u
 let off_novddd_na = -vdda_absent * 1e9
 echo "off_novddd_na = $&off_novddd_na"
 echo "vref_novddd_v = $&vref_absent"

@@ -1,7 +1,8 @@
-* Flaband and its control logic with the supplies settling while EN is low: reset
+* Flaband as delivered, with the supplies settling while EN is low: reset
 * released at t_release, code 8, CLK at 50 MHz from t_clock. The deck gives Ven.
 .include $ROOT/spice/flaband.spice
-.include $ROOT/spice/flaband_ctrl.spice
+.include $ROOT/spice/flaband_ctrl_cells.spice
+.include $ROOT/spice/flaband_top.spice
 
 .param period = 20n
 .param edge = 200p
@@ -21,9 +22,7 @@ Rt2 trim2 0 1k
 Rt1 trim1 0 1k
 Rt0 trim0 0 1k
 
-Xlogic vddd 0 clk rst_n en trim3 trim2 trim1 trim0 core_ok
-+ core_en trimq3 trimq2 trimq1 trimq0 ready flaband_ctrl_cosim
-Xdut vdda vddd 0 vref core_en trimq3 trimq2 trimq1 trimq0 core_ok flaband
+Xdut vdda vddd 0 vref clk rst_n en trim3 trim2 trim1 trim0 ready flaband_top
 
 * loads
 Cload vref 0 5p

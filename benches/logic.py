@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ROOT / "rtl" / "flaband_ctrl.sv"
+RTL = [ROOT / "rtl" / "flaband_ctrl.sv", ROOT / "rtl" / "flaband_clock_gate.sv"]
 BENCHES = ROOT / "benches" / "logic"
 
 # bench, its sources besides the RTL, and the figures its last lines print, last one last
@@ -50,7 +50,7 @@ def figures(name, output, names):
 def bench(folder, name, sources, names):
     vvp = folder / f"{name}.vvp"
     vvp.unlink(missing_ok=True)
-    files = [str(RTL)] + [str(BENCHES / source) for source in sources]
+    files = [str(path) for path in RTL] + [str(BENCHES / source) for source in sources]
     run(["iverilog", "-g2012", "-Wall", "-o", str(vvp)] + files, folder, f"{name}_compile.log")
     if not vvp.is_file():
         raise BenchError(f"{name}: iverilog wrote no {vvp.name}")

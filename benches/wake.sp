@@ -1,10 +1,11 @@
 * Flaband wake: EN after a long power-down, then again after a 200 ns EN-low pulse
 .param t_release = 3u
 .param t_en1 = 30u
-.param t_clock = {t_en1}
 .param t_off = 45u
 .param t_en2 = {t_off + 200n}
 .param t_end = {t_en2 + 15u}
+* CLK stays low: EN wakes the core without it, and the top bench runs it
+.param t_clock = {t_end + 1u}
 .csparam t_en1_s = {t_en1}
 .csparam t_off_s = {t_off}
 .csparam t_en2_s = {t_en2}
@@ -14,7 +15,9 @@
 .include $ROOT/benches/probes.inc
 Ven en_src 0 pwl(0 0 {t_en1} 0 {t_en1 + edge} {vddd} {t_off} {vddd} {t_off + edge} 0 {t_en2} 0 {t_en2 + edge} {vddd})
 
-.options method=gear
+* trtol=1: with the cell netlist and fb_pwr in the IP, the default of 7 took steps of
+* 50 ns into the start-up's VOKD edge and stopped at an HBT with 'timestep too small'.
+.options method=gear trtol=1
 .control
 set num_threads=1
 set wr_singlescale

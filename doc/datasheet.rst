@@ -1,0 +1,219 @@
+Flaband 1.2 V bandgap reference
+===============================
+
+Flaband is a 1.2 V Brokaw bandgap reference for IHP SG13G2, delivered as hard
+IP for an image sensor. It runs from VDDA = 3.0 to 3.6 V between -40 and
+85 C, takes its controls from a 1.2 V logic supply (VDDD), drives the 5 pF
+input of the column converters and keeps at least 38 dB of supply rejection
+from DC to 1 MHz, where row clocks and readout logic put their ripple. It
+wakes from EN within 10 us, so it can be powered down between frames without
+a large filter capacitor.
+
+.. image:: rejection_corners.png
+
+How it works
+------------
+
+Q1 (one npn13G2) and Q2 (eight npn13G2) share their bases at B. A PMOS mirror
+runs Q1 at eight times Q2's total current, so their base-emitter voltages
+differ by UT ln 64 and R2 turns that difference into a PTAT current. R1, with
+the trim segments at its foot, adds the PTAT voltage to Q1's VBE, which gives
+a zero-TC voltage of about 1.09 V at B with this HBT. The divider R3/R4 from
+VREF sets B, so VREF is B scaled up by about 1.10 and lands at 1.200 V at
+code 8. VREF is the loop's only high-impedance node. NMOS cascodes keep every
+collector-emitter voltage between 0.45 and 1.2 V, below the HBT's 1.5 V
+limit, in every state including a supply ramp.
+
+Ripple on VDDA reaches VREF as a current v_dd (1/ro + s Cdd), where ro is the
+mirror output's resistance and Cdd is VREF's coupling to VDDA (mostly MP1's
+drain and well, about 21 fF). VREF's closed-loop conductance is Gm and its
+capacitance Cout, so the supply-to-output gain is
+
+    A(s) = (1 / (Gm ro)) (1 + s ro Cdd) / (1 + s Cout / Gm)
+
+up to the mirror gate's and B's poles at about 12 MHz. A plain Brokaw cell
+with a small Cout has its zero 1/(2 pi ro Cdd) near 540 kHz and its pole far
+above, so its rejection falls from PSR(0) = Gm ro at DC to Cout/Cdd. We size
+the output capacitor CC so that the pole sits on the zero, Cout = Gm ro Cdd.
+The two cancel and the rejection stays at PSR(0), about 59 dB, past 1 MHz.
+At typical, Gm = 64.7 uS and ro = 14.3 Mohm give PSR(0) = 59.3 dB and need
+Cout = 19.2 pF, which is CC (eleven 30 um cap_cmim units, 14.9 pF on chip in
+all) with the 5 pF load. doc/rejection_cc.png shows the same IP with CC
+removed: it falls below 50 dB at 1 MHz.
+
+CC also sets the loop's only dominant pole, at Gm/(2 pi Cout), about 520 kHz,
+with the next poles more than a decade higher, so the phase margin is above
+90 degrees at every corner. Wake-up is the core's current slewing Cout
+(10 to 28 uA) and then settling with tau = Cout/Gm, about 0.3 us, so 20 pF is
+the largest CC that still wakes well within 10 us at the slow corner.
+
+A start-up kicks the mirror gate whenever the core is enabled and carries no
+current, and lets go once VREF holds itself up. CORE_OK rises once the core
+is up and VDDA is above about 2.8 V. The control logic counts 300 clocks of
+CLK after CORE_OK and then raises READY.
+
+Pins
+----
+
+The delivered IP is the SPICE subcircuit ``flaband_top`` in
+spice/flaband_top.spice with the symbol xschem/flaband_top.sym. TRIM[3:0] is
+TRIM3 (MSB) to TRIM0.
+
+=========  ==========  =========  ===================================================
+Pin        Domain      Direction  Use
+=========  ==========  =========  ===================================================
+VDDA       3.0-3.6 V   supply     analog supply
+VDDD       1.08-1.32 V supply     logic, level shifters, trim switch drivers
+VSS        0 V         ground     ground and substrate
+VREF       analog      output     reference, 5 pF of converter input, no DC load
+CLK        VDDD        input      READY's clock, up to 50 MHz; static while EN is low
+RST_N      VDDD        input      asynchronous reset, active low; powers the core down
+EN         VDDD        input      enable, asynchronous; wakes the core without CLK
+TRIM[3:0]  VDDD        input      trim code; keep it static while EN is high
+READY      VDDD        output     high once CORE_OK has been seen for 300 clocks
+=========  ==========  =========  ===================================================
+
+Power sequencing
+----------------
+
+VDDA and VDDD may come up in either order. While VDDD is absent, the level
+shifter holds the core powered down and VREF at VSS, and the IP draws about
+1 nA from VDDA. With EN low or RST_N low, the core is powered down, VREF is
+pulled to VSS and the logic's inputs are static. Raising EN wakes the core
+at once. The core needs VDDA above its supply detector's trip
+(2.77 to 2.90 V over mismatch and corners) before CORE_OK rises, so READY
+never rises on a supply that is still ramping.
+
+The trim latch follows TRIM until the enabled core reports CORE_OK, so a code
+on pins that come up with VDDD is taken even when VDDD is the last supply.
+It opens again when CORE_OK drops with EN high (a VDDA dip), while READY is
+low and counting again. Keep TRIM static while EN is high, because a change
+would be taken at the next loss of CORE_OK.
+
+EN and READY timing
+-------------------
+
+EN rises, and after the start-up's delay (about 0.1 us) the core slews VREF
+up and settles. CORE_OK rises 1.1 to 3.4 us after EN, synchronised by two
+flops, and READY follows 302 clocks of CLK later. READY falls at once with
+EN, RST_N or CORE_OK. At 50 MHz READY comes 7.2 to 9.4 us after EN, when
+VREF is already within 1.2 mV of its final value (settling takes 1.9 to
+4.4 us).
+
+.. image:: wake.png
+
+===============================  =======  =======  =======  ====================================
+Timing (50 MHz CLK)              ff       tt       ss       Source
+===============================  =======  =======  =======  ====================================
+CORE_OK after EN                 1.14 us  1.93 us  3.37 us  top bench, extracted fb_core
+READY after EN                   7.18 us  7.96 us  9.40 us  top bench, extracted fb_core
+VREF settled to 1.2 mV after EN  1.88 us  2.84 us  4.41 us  wake bench, extracted fb_core
+|VREF - final| at READY          0.001    0.001    0        mV, top bench
+===============================  =======  =======  =======  ====================================
+
+Electrical characteristics
+--------------------------
+
+The three corners are ff, 85 C, VDDA 3.6 V, VDDD 1.32 V with the fast
+passives and HBTs; tt, 27 C, 3.3 V, 1.2 V; and ss, -40 C, 3.0 V, 1.08 V with
+the slow passives and HBTs. Min and max are over the three corners.
+"Extracted" means the whole IP with fb_core's extracted netlist (capacitance
+only) and the other blocks as schematics with estimated wire loads.
+
+.. RESULTS-TABLE
+
+Error budget after trim
+-----------------------
+
+This is what a trimmed part's VREF can be off from its trim target (the
+typical part's VREF at 27 C, 1.2008 V) in operation.
+
+==============================================  ==========  ====================================
+Term                                            Worst       Source
+==============================================  ==========  ====================================
+Mismatch residue after the best code, 27 C      2.59 mV     trim_mc, 30 samples, extracted
+Trim quantisation (half the largest step)       2.89 mV     trim bench, 5.78 mV step, extracted
+Drift over -40 to 85 C (box, 12.96 ppm/C)       1.94 mV     drift bench, ss corner, extracted
+Ripple, 50 mV at up to 1 MHz, 58.7 dB           0.06 mV     rejection bench, ff corner, extracted
+Settling error when READY rises                 0.001 mV    top bench, extracted
+==============================================  ==========  ====================================
+
+The mismatch residue already contains the quantisation of that sample's
+code, so the two terms do not add: a part lands within 2.6 mV of the target
+at 27 C (the specification's limit is 4 mV), and within about 4.6 mV over
+temperature, ripple and settling. The trim target itself is within 0.8 mV of
+1.200 V.
+
+Trim procedure
+--------------
+
+Trim at 27 C with VDDA at 3.3 V, VREF loaded only by the tester's
+high-impedance meter. One code step is 5.7 to 5.8 mV, and a higher code gives
+a higher VREF.
+
+1. Power up with EN low and TRIM = 8, raise EN and wait for READY.
+2. Measure VREF at code 8. Because TRIM is latched while the core is up,
+   every new code is applied with EN low: drop EN, set TRIM, raise EN and
+   wait for READY.
+3. Estimate the code as 8 + round((1.2008 V - VREF8) / 5.75 mV), clipped to
+   0 to 15, and measure VREF there and at the codes on either side.
+4. Keep the code whose VREF lies nearest 1.2008 V and store it in the chip's
+   fuses; the chip drives TRIM from them.
+
+Example: mismatch sample 8 of the trim_mc bench (CI run of commit ee120aa)
+reads 1.2322 V at code 8, 31.4 mV high. The estimate is 8 + round(-31.4/5.75)
+= 3. Codes 2, 3 and 4 read 1.1960, 1.2022 and 1.2082 V, so code 3 is kept, and
+the part sits 1.4 mV above the target.
+
+.. image:: vref_trim.png
+
+.. image:: vref_temperature.png
+
+Behavioural model
+-----------------
+
+model/flaband.va is a Verilog-A model for OpenVAF with the pins VDDA, VSS,
+VREF and EN (the core enable, without the logic). Its parameters are the
+circuit's own (Gm, ro, Cdd, Cout, the gate and B pole-zero pairs, the level
+at 27 C with its first and second temperature terms, the slew current and the
+start-up delay). The model bench takes them from the extracted IP at each
+corner and compares the model's rejection at 1 MHz with the transistors'. The
+table lists what that bench printed.
+
+.. MODEL-TABLE
+
+The model is good for system simulation of long records that the transistors
+cannot run in reasonable time. doc/model_records.png shows two at typical
+(`make model-records`): 10 ms of 50 mV ripple at 30 kHz and at 1 MHz through
+10 ohm, which gives 214 uV peak to peak on VREF, and five 1 ms frames with EN
+low for 50 us each, each settling in 3.05 us. The model settles 0.1 to 0.3 us
+later than the transistors and reads up to 1.7 dB high above 10 MHz.
+
+.. image:: model_records.png
+
+Layout
+------
+
+fb_core, the HBT array, resistors, mirror and CC, is drawn in Magic
+(243.7 x 92.8 um), passes the kit's DRC and matches its schematic in LVS. The
+HBT array sits in the middle with Q1 at its centre, the resistors are
+interdigitated along the top and the eleven CC units sit on either side. The
+other blocks are schematics so far.
+
+.. image:: fb_core_layout.png
+
+Open items
+----------
+
+These stand in signoff/pending with their reasons.
+
+- A TRIM change made while EN is high is taken at the next loss of CORE_OK
+  (reload_code). Keeping the code through the loss needs a power-on reset
+  on VDDD.
+- The supply detector behind CORE_OK has no hysteresis, so ripple at its
+  2.8 V trip on a slow ramp can restart READY's count.
+- At the crossings of passives against transistors, CC no longer sits on the
+  zero everywhere (pole over zero 0.79 to 1.97), although the rejection holds
+  at 49.3 dB or more.
+- Only fb_core is drawn. The rows are marked as schematic results in the
+  sign-off report, although fb_core is extracted in every run.

@@ -1,0 +1,24 @@
+Transients with the logic's cell netlist
+========================================
+
+The delivered top puts the logic's routed netlist beside the analog core at
+transistor level. Three problems showed up in the first runs.
+
+READY's full count is too slow. Each edge of the 50 MHz clock costs about
+100 Newton iterations over the cells' PSP transistors, so the cell netlist
+alone ran 1 us of clock a minute, and beside the analog core about 0.25 us
+a minute. The 300 clocks to READY would take over 40 minutes at the slow
+corner. The top and wake benches therefore keep CLK low (EN wakes the core
+without it), READY's timing comes from the ready bench with the logic in
+d_cosim, and the current bench starts CLK once the core is up and averages
+1 us while READY's count runs.
+
+The cells stopped ngspice with 'timestep too small' at clock edges: at
+15.4 us in the top bench at ss and at 16.1 us at tt with 200 ps edges, and
+in a logic-only deck with a smooth clock. In the current bench a 1 ns edge
+on CLK, as from a long 1.2 V clock line, ran through.
+
+With fb_pwr in the IP, every bench stopped at an HBT as the start-up's VOKD
+rose, just before CORE_OK, where the default trtol of 7 had let ngspice take
+50 ns steps into the edge. KLU and a larger pivrel did not help; trtol=1 in
+the top, wake and current decks did, at every corner tried.

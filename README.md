@@ -13,22 +13,22 @@ bench simulates its extracted netlist.
         VDDA                                                   VDDD
          |                                                      |
  +-------+-------------------------------------------+   +------+--------+
- | fb_core    MP2 <------ MG ------> MP1 (8 units)   |   | flaband_ctrl  |<- CLK RST_N EN
- |             |                      |              |   | trim latch,   |<- TRIM[3:0]
- | fb_cascode MN2 <------ VC ------> MN1             |   | wake counter  |-> READY
- |             |                      +-- VREF --+-- CC  +--+----+----^--+
- |             |                      |          +-- 5 pF   |    |    |
- |             |                      |          R3    core_en trim_q CORE_OK
- |           8 x Q2 ------ B -------- Q1 --------+         |    |    |
- |             R2                     |          R4     fb_ls    | fb_lsdn
- |             +---------- E ---------+          |         |    |    |
- |                  R1a + 8/4/2/1 Ru <-----------+-- fb_trim <---+    |
- | fb_startup: resistor-biased kick on MG, VC clamp, CORE_OK -------------+
+ | fb_core    MP2 <------ MG ------> MP1 (8 units)   |   | fb_pwr: header|<- EN RST_N
+ |             |                      |              |   | to VDDL, core |-> READY
+ | fb_cascode MN2 <------ VC ------> MN1             |   | enable, READY |
+ |             |                      +-- VREF --+-- CC  | isolation     |
+ |             |                      |          +-- 5 pF+--+--VDDL--+---+
+ |             |                      |          R3     |  | flaband_ctrl |<- CLK
+ |           8 x Q2 ------ B -------- Q1 --------+      |  | (cells)      |<- TRIM[3:0]
+ |             R2                     |          R4     |  +--+-------^---+
+ |             +---------- E ---------+          |  core_en  trim_q  CORE_OK
+ |                  R1a + 8/4/2/1 Ru <-----------+  fb_ls     |      fb_lsdn
+ |                                               +-- fb_trim <+        |
+ | fb_startup: resistor-biased kick on MG, VC clamp, CORE_OK ----------+
  | fb_pd: MG to VDDA, VC and VREF to VSS, from EN_HV |
  +------------------------+--------------------------+
                          VSS
 ```
-
 ## Results
 
 The extracted column comes from one whole run of `signoff run
@@ -121,8 +121,11 @@ ranges (`make crossings`), misses included.
 | fb_ls | xschem | ratioed level shifter, VDDD up to VDDA | VDDD VDDA VSS IN OUT OUTB |
 | fb_lsdn | xschem | level shifter, VDDA down to VDDD | VDDA VDDD VSS IN OUT |
 | fb_pd | xschem | power-down switches | VDDA VSS MG VC VREF EN_HV ENB_HV |
+| fb_pwr | xschem (typed out by gen_fb_pwr.py) | always-on core enable, thick-oxide header from VDDD to the logic's VDDL, 5.4 pF on VDDL, READY isolation | VDDD VSS VDDL EN RST_N READY_IN CORE_EN READY |
 | flaband | hand-written SPICE | the analog IP | VDDA VDDD VSS VREF EN_CORE TRIM3 TRIM2 TRIM1 TRIM0 CORE_OK |
 | flaband_ctrl | SystemVerilog | enable, trim latch, wake counter | clk rst_n en trim[3:0] core_ok core_en trim_q[3:0] ready |
+| flaband_ctrl_cells | SPICE typed out by flow/to_spice.py from the stock flow's routed netlist | flaband_ctrl over the kit's standard cells | VDDD VSS CLK RST_N EN TRIM3..0 CORE_OK CORE_EN TRIMQ3..0 READY |
+| flaband_top | hand-written SPICE, xschem symbol (typed out by gen_flaband_top_sym.py) | the IP as delivered: flaband, fb_pwr and the cell netlist on VDDL | VDDA VDDD VSS VREF CLK RST_N EN TRIM3 TRIM2 TRIM1 TRIM0 READY |
 
 BDIV is the divider tap. `flaband` ties it to B; the loop bench breaks the
 loop between the two. Every leaf cell has an xschem symbol beside its
