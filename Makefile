@@ -40,7 +40,8 @@ LOGIC_RESULTS := build/flow/results/ihp-sg13g2/flaband_ctrl/base
 
 logic-netlist:
 	python3 flow/run.py build/flow
-	python3 flow/to_spice.py $(LOGIC_RESULTS)/6_final.v build/logic/flaband_ctrl_cells.spice
+	python3 flow/to_spice.py $(LOGIC_RESULTS)/6_final.v build/logic/flaband_ctrl_cells.spice \
+	  --spef $(LOGIC_RESULTS)/6_final.spef
 
 # unit tests, then every sign-off configuration; the pending list is printed either way
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

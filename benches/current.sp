@@ -45,7 +45,9 @@ Cready ready 0 20f
 .control
 set num_threads=1
 save vref xdut.vddl i(vdda) i(vddd)
-tran 10n $&t_end_s 0 10n
+* Steps of at most 2 ns: at 10 ns the tt run stopped with 'timestep too small' at an
+* HBT 1.2 us into the clocked window, where 2 ns ran through.
+tran 2n $&t_end_s 0 2n
 
 * powered down, every pin static
 let t_off_from = t_en_s - 10u

@@ -52,12 +52,23 @@ current, and lets go once VREF holds itself up. CORE_OK rises once the core
 is up and VDDA is above about 2.8 V. The control logic counts 300 clocks of
 CLK after CORE_OK and then raises READY.
 
+The logic is the stock OpenROAD flow's routed netlist of 77 kit cells. Its
+flops and latches would leak about 0.6 uA at ff and 85 C, three times the
+power-down budget, so it runs from its own rail VDDL, which a thick-oxide
+header in fb_pwr connects to VDDD only while the core is enabled. The core
+enable itself and READY's isolation are a few always-on gates in fb_pwr.
+To keep the clocked current small the count runs as a two-bit prescaler and
+a tick count at a quarter of the clock rate, and clock gates stop every flop
+that has nothing to do, so once READY is up only three gating latches see
+CLK.
+
 Pins
 ----
 
 The delivered IP is the SPICE subcircuit ``flaband_top`` in
-spice/flaband_top.spice with the symbol xschem/flaband_top.sym. TRIM[3:0] is
-TRIM3 (MSB) to TRIM0.
+spice/flaband_top.spice with the symbol xschem/flaband_top.sym. It holds the
+analog IP, fb_pwr and the logic's cell netlist. TRIM[3:0] is TRIM3 (MSB) to
+TRIM0.
 
 =========  ==========  =========  ===================================================
 Pin        Domain      Direction  Use
@@ -79,8 +90,9 @@ Power sequencing
 VDDA and VDDD may come up in either order. While VDDD is absent, the level
 shifter holds the core powered down and VREF at VSS, and the IP draws about
 1 nA from VDDA. With EN low or RST_N low, the core is powered down, VREF is
-pulled to VSS and the logic's inputs are static. Raising EN wakes the core
-at once. The core needs VDDA above its supply detector's trip
+pulled to VSS, the logic's rail VDDL is off and READY is held low. Raising
+EN wakes the core at once and powers the logic up, with its trim latch open
+and its counter cleared until CORE_OK. The core needs VDDA above its supply detector's trip
 (2.77 to 2.90 V over mismatch and corners) before CORE_OK rises, so READY
 never rises on a supply that is still ramping.
 

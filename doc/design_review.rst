@@ -256,9 +256,11 @@ findings, and cases 28 to 30 come from a second review of the logic alone.
        clear_n never has a falling edge, so count and READY stay X once the
        clock starts. Real flops hold their clear while it is low.
      - minor
-     - Not built yet. The logic's reset test in Icarus comes with the third
-       step and must drive this sequence.
-     - Listed in signoff/pending (flaband:spec:logic_reset)
+     - The wake counter is cleared from clear_n, and clear_n comes from an
+       always_comb block, whose run at time zero gives the clears their
+       falling edge (failure note on the logic's reset).
+     - logic_reset: benches/logic/reset_tb.sv drives this sequence and reads
+       no unknown output
 
 Cases 28 to 30 come from a second review, of the logic alone after the
 held latch of case 26, which drove its own Icarus benches through enable,

@@ -83,3 +83,51 @@ def test_missing_netlist_fails(tmp_path):
     status = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "none.v"), str(tmp_path / "out.spice")],
                             capture_output=True, text=True)
     assert status.returncode != 0
+
+
+SPEF = """*SPEF "ieee 1481-1999"
+*C_UNIT 1 PF
+
+*NAME_MAP
+*1 clk
+*2 clear_n
+*3 trim[2]
+
+*D_NET *1 0.0055
+*CONN
+*END
+
+*D_NET *2 0.002
+*END
+
+*D_NET *3 0.0001
+*END
+"""
+
+
+def run_with_spef(tmp_path, spef_text):
+    verilog = tmp_path / "6_final.v"
+    verilog.write_text(PORTS + BODY)
+    spef = tmp_path / "6_final.spef"
+    spef.write_text(spef_text)
+    output = tmp_path / "wired.spice"
+    status = subprocess.run([sys.executable, str(SCRIPT), str(verilog), str(output), "--spef", str(spef)],
+                            capture_output=True, text=True)
+    return status, output
+
+
+def test_wire_loads_land_on_their_nets(tmp_path):
+    status, output = run_with_spef(tmp_path, SPEF)
+    assert status.returncode == 0, status.stderr
+    lines = output.read_text().splitlines()
+    assert "cw_CLK CLK VSS 5.5e-15" in lines
+    assert "cw_clear_n clear_n VSS 2e-15" in lines
+    assert "cw_TRIM2 TRIM2 VSS 1e-16" in lines
+    assert lines.index("cw_CLK CLK VSS 5.5e-15") < lines.index(".ends flaband_ctrl_cells")
+
+
+def test_unknown_or_empty_spef_fails(tmp_path):
+    status, _ = run_with_spef(tmp_path, SPEF.replace("*2 clear_n", "*2 no_such_net"))
+    assert status.returncode != 0
+    status, _ = run_with_spef(tmp_path, "*SPEF garbled\n")
+    assert status.returncode != 0

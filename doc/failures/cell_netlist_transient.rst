@@ -22,3 +22,9 @@ With fb_pwr in the IP, every bench stopped at an HBT as the start-up's VOKD
 rose, just before CORE_OK, where the default trtol of 7 had let ngspice take
 50 ns steps into the edge. KLU and a larger pivrel did not help; trtol=1 in
 the top, wake and current decks did, at every corner tried.
+
+The current bench at tt still stopped at an HBT 1.2 us into its clocked
+window with steps of up to 10 ns, with and without the routed wire loads,
+and at the CORE_OK edge with reltol at 1e-3. A 2 ns limit on the step ran
+through, so the current bench uses it. The logic's netlist now carries each
+net's wire load from the flow's SPEF, as the routed block has.
