@@ -104,7 +104,7 @@ crossings: netlists rtl extracted
 # side-by-side table (outside CI); the table is build/schematic/spec/table.md
 .PHONY: schematic-results
 schematic-results: netlists rtl
-	signoff sim signoff/flaband.toml top trim_mc drift trim rejection cout wake ramp_1us ramp_10us \
+	signoff sim signoff/flaband.toml top ready trim_mc drift trim rejection cout wake ramp_1us ramp_10us \
 	  ramp_100us ramp_1ms current loop startup logic_cases cc_sizing fb_ls_tb fb_startup_ramp dok_trip model \
 	  --schematic --out build/schematic
 

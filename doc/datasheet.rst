@@ -37,9 +37,10 @@ above, so its rejection falls from PSR(0) = Gm ro at DC to Cout/Cdd. We size
 the output capacitor CC so that the pole sits on the zero, Cout = Gm ro Cdd.
 The two cancel and the rejection stays at PSR(0), about 59 dB, past 1 MHz.
 At typical, Gm = 64.7 uS and ro = 14.3 Mohm give PSR(0) = 59.3 dB and need
-Cout = 19.2 pF, which is CC (eleven 30 um cap_cmim units, 14.9 pF on chip in
-all) with the 5 pF load. doc/rejection_cc.png shows the same IP with CC
-removed: it falls below 50 dB at 1 MHz.
+Cout = 19.2 pF. CC is eleven 30 um cap_cmim units, so VREF carries 19.9 pF
+with the 5 pF load and its wiring (cc_sizing, sim 5e42ffc).
+doc/rejection_cc.png shows the same IP with CC removed, whose rejection
+falls to 53.7 dB by 1 MHz.
 
 CC also sets the loop's only dominant pole, at Gm/(2 pi Cout), about 520 kHz,
 with the next poles more than a decade higher, so the phase margin is above
@@ -70,19 +71,19 @@ spice/flaband_top.spice with the symbol xschem/flaband_top.sym. It holds the
 analog IP, fb_pwr and the logic's cell netlist. TRIM[3:0] is TRIM3 (MSB) to
 TRIM0.
 
-=========  ==========  =========  ===================================================
-Pin        Domain      Direction  Use
-=========  ==========  =========  ===================================================
-VDDA       3.0-3.6 V   supply     analog supply
-VDDD       1.08-1.32 V supply     logic, level shifters, trim switch drivers
-VSS        0 V         ground     ground and substrate
-VREF       analog      output     reference, 5 pF of converter input, no DC load
-CLK        VDDD        input      READY's clock, up to 50 MHz; static while EN is low
-RST_N      VDDD        input      asynchronous reset, active low; powers the core down
-EN         VDDD        input      enable, asynchronous; wakes the core without CLK
-TRIM[3:0]  VDDD        input      trim code; keep it static while EN is high
-READY      VDDD        output     high once CORE_OK has been seen for 300 clocks
-=========  ==========  =========  ===================================================
+=========  ============  =========  ===================================================
+Pin        Domain        Direction  Use
+=========  ============  =========  ===================================================
+VDDA       3.0 to 3.6 V  supply     analog supply
+VDDD       1.08 to 1.32  supply     logic, level shifters, trim switch drivers
+VSS        0 V           ground     ground and substrate
+VREF       analog        output     reference, 5 pF of converter input, no DC load
+CLK        VDDD          input      READY's clock, up to 50 MHz; static while EN is low
+RST_N      VDDD          input      asynchronous reset, active low; powers the core down
+EN         VDDD          input      enable, asynchronous; wakes the core without CLK
+TRIM[3:0]  VDDD          input      trim code; keep it static while EN is high
+READY      VDDD          output     high once CORE_OK has been seen for 300 clocks
+=========  ============  =========  ===================================================
 
 Power sequencing
 ----------------
@@ -92,9 +93,9 @@ shifter holds the core powered down and VREF at VSS, and the IP draws about
 1 nA from VDDA. With EN low or RST_N low, the core is powered down, VREF is
 pulled to VSS, the logic's rail VDDL is off and READY is held low. Raising
 EN wakes the core at once and powers the logic up, with its trim latch open
-and its counter cleared until CORE_OK. The core needs VDDA above its supply detector's trip
-(2.77 to 2.90 V over mismatch and corners) before CORE_OK rises, so READY
-never rises on a supply that is still ramping.
+and its counter cleared until CORE_OK. The core needs VDDA above its supply
+detector's trip (2.77 to 2.90 V over mismatch and corners) before CORE_OK
+rises, so READY never rises on a supply that is still ramping.
 
 The trim latch follows TRIM until the enabled core reports CORE_OK, so a code
 on pins that come up with VDDD is taken even when VDDD is the last supply.
@@ -114,25 +115,67 @@ VREF is already within 1.2 mV of its final value (settling takes 1.9 to
 
 .. image:: wake.png
 
-===============================  =======  =======  =======  ====================================
-Timing (50 MHz CLK)              ff       tt       ss       Source
-===============================  =======  =======  =======  ====================================
-CORE_OK after EN                 1.14 us  1.93 us  3.37 us  top bench, extracted fb_core
-READY after EN                   7.18 us  7.96 us  9.40 us  top bench, extracted fb_core
-VREF settled to 1.2 mV after EN  1.88 us  2.84 us  4.41 us  wake bench, extracted fb_core
-|VREF - final| at READY          0.001    0.001    0        mV, top bench
-===============================  =======  =======  =======  ====================================
+=================================  =======  =======  =======  ==========================
+Timing (50 MHz CLK)                ff       tt       ss       Source (sim 5e42ffc)
+=================================  =======  =======  =======  ==========================
+CORE_OK after EN                   1.14 us  1.93 us  3.37 us  top, delivered top
+READY after EN                     7.18 us  7.96 us  9.40 us  ready, logic in d_cosim
+VREF settled to 1.2 mV after EN    1.88 us  2.84 us  4.41 us  wake, delivered top
+\|VREF - final\| when READY rises  0.001    0.001    0.000    mV, ready
+=================================  =======  =======  =======  ==========================
+
+READY's timing comes from the RTL in d_cosim beside the analog IP, because
+300 clocks of the routed cells beside the analog core take ngspice too long
+for every corner. The cells' own count was checked at transistor level
+outside CI, at tt and ff, where READY rose 302 clocks after CORE_OK as in the
+RTL (a logic-only deck run before the clock gates went in).
 
 Electrical characteristics
 --------------------------
 
 The three corners are ff, 85 C, VDDA 3.6 V, VDDD 1.32 V with the fast
 passives and HBTs; tt, 27 C, 3.3 V, 1.2 V; and ss, -40 C, 3.0 V, 1.08 V with
-the slow passives and HBTs. Min and max are over the three corners.
-"Extracted" means the whole IP with fb_core's extracted netlist (capacitance
-only) and the other blocks as schematics with estimated wire loads.
+the slow passives and HBTs. Every figure is from the whole IP with fb_core's extracted netlist
+(capacitance only) and the other blocks as schematics with estimated wire
+loads.
 
-.. RESULTS-TABLE
+Figures marked CI come from the whole sign-off run by CI on a clean clone of
+commit ee120aa, whose analog benches are unchanged since. Figures marked sim
+come from ``signoff sim`` runs of commit 5e42ffc, which put the delivered top
+(analog IP, fb_pwr and the logic's routed cells) into the top, wake and
+current benches.
+
+===========================================  ========  ========  ========  ======  =========
+Parameter                                    ff        tt        ss        Unit    Source
+===========================================  ========  ========  ========  ======  =========
+VREF at code 8, untrimmed                    1.1938    1.2008    1.2060    V       sim, top
+Largest trim step at 27 C                    5.77      5.78      5.71      mV      CI, trim
+Trim range about code 8, smaller side        39.5      39.4      38.7      mV      CI, trim
+Drift after trim, box method                 5.9       6.1       13.0      ppm/C   CI, drift
+Least rejection, DC to 1 MHz                 58.7      59.3      60.0      dB      CI
+Rejection at 20 MHz                          58.2      58.5      58.9      dB      CI
+Capacitance at VREF, on chip                 13.6      15.1      16.6      pF      CI, cout
+Output pole over ripple zero                 0.98      0.96      1.04      \-      sim
+Loop phase margin                            91.8      91.9      92.0      deg     CI, loop
+Settling to 1.2 mV from EN                   1.88      2.84      4.41      us      sim, wake
+Settling after a 1 us supply ramp            1.50      2.48      4.06      us      CI
+CORE_OK after EN                             1.14      1.93      3.37      us      sim, top
+READY after EN, 50 MHz                       7.18      7.96      9.40      us      sim, ready
+Enabled current, CLK 50 MHz, count running   72.3      55.1      41.7      uA      sim
+Power-down current, pins static              37.4      3.2       0.9       nA      sim
+Power-down current, VDDD absent              1.07      0.76      0.69      nA      sim
+VDDA at which CORE_OK rises, 1 ms ramp       2.821     2.827     2.834     V       CI
+Largest HBT VCE, 1 us ramp                   0.96      1.05      1.16      V       CI
+Smallest HBT VCE, settled                    0.451     0.556     0.673     V       sim
+===========================================  ========  ========  ========  ======  =========
+
+The specification states the enabled current at tt and 27 C (at most
+60 uA) and the power-down current at ff and 85 C (at most 200 nA); the other
+corners are given for information. The enabled figure is the average over
+1 us while READY's count runs, the logic's busiest state. Once READY is up,
+the clock gates leave only their latches clocked. The supply detector's
+trip over 100 mismatch samples at each corner lies between 2.77 and 2.90 V
+(CI, dok_trip).
 
 Error budget after trim
 -----------------------
@@ -140,15 +183,19 @@ Error budget after trim
 This is what a trimmed part's VREF can be off from its trim target (the
 typical part's VREF at 27 C, 1.2008 V) in operation.
 
-==============================================  ==========  ====================================
-Term                                            Worst       Source
-==============================================  ==========  ====================================
-Mismatch residue after the best code, 27 C      2.59 mV     trim_mc, 30 samples, extracted
-Trim quantisation (half the largest step)       2.89 mV     trim bench, 5.78 mV step, extracted
-Drift over -40 to 85 C (box, 12.96 ppm/C)       1.94 mV     drift bench, ss corner, extracted
-Ripple, 50 mV at up to 1 MHz, 58.7 dB           0.06 mV     rejection bench, ff corner, extracted
-Settling error when READY rises                 0.001 mV    top bench, extracted
-==============================================  ==========  ====================================
+==============================================  ==========  =========================================
+Term                                            Worst       Source (extracted fb_core)
+==============================================  ==========  =========================================
+Mismatch residue after the best code, 27 C      2.59 mV     CI ee120aa, trim_mc, 30 samples
+Trim quantisation (half the largest step)       2.89 mV     CI ee120aa, trim, 5.78 mV step
+Drift over -40 to 85 C (box, 12.96 ppm/C)       1.94 mV     CI ee120aa, drift, ss
+Ripple of 50 mV up to 1 MHz, at 58.7 dB         0.06 mV     CI ee120aa, rejection, ff
+Settling error when READY rises                 0.001 mV    sim 5e42ffc, ready
+==============================================  ==========  =========================================
+
+The ripple is an assumed 50 mV on VDDA behind 10 ohm, the row clock and
+logic disturbance this IP is placed beside; the rejection scales any other
+figure.
 
 The mismatch residue already contains the quantisation of that sample's
 code, so the two terms do not add: a part lands within 2.6 mV of the target
@@ -192,11 +239,24 @@ start-up delay). The model bench takes them from the extracted IP at each
 corner and compares the model's rejection at 1 MHz with the transistors'. The
 table lists what that bench printed.
 
-.. MODEL-TABLE
+===========================================  ========  ========  ========  ======
+Model bench (sim)                            ff        tt        ss        Unit
+===========================================  ========  ========  ========  ======
+Gm                                           72.0      64.7      57.9      uS
+ro                                           12.0      14.3      17.9      Mohm
+Cdd                                          20.9      20.7      21.4      fF
+Cout on chip                                 13.4      14.9      16.3      pF
+Rejection at 1 MHz, transistors              58.72     59.51     60.00     dB
+Rejection at 1 MHz, model                    58.79     59.51     59.96     dB
+Difference (specification: at most 2 dB)     0.063     0.001     0.041     dB
+Settling from EN, transistors                1.88      2.84      4.41      us
+Settling from EN, model                      2.17      3.05      4.50      us
+===========================================  ========  ========  ========  ======
 
 The model is good for system simulation of long records that the transistors
 cannot run in reasonable time. doc/model_records.png shows two at typical
-(`make model-records`): 10 ms of 50 mV ripple at 30 kHz and at 1 MHz through
+(`make model-records` with the model of commit a47c8d8 and the model bench's
+tt parameters): 10 ms of 50 mV ripple at 30 kHz and at 1 MHz through
 10 ohm, which gives 214 uV peak to peak on VREF, and five 1 ms frames with EN
 low for 50 us each, each settling in 3.05 us. The model settles 0.1 to 0.3 us
 later than the transistors and reads up to 1.7 dB high above 10 MHz.
@@ -229,3 +289,10 @@ These stand in signoff/pending with their reasons.
   at 49.3 dB or more.
 - Only fb_core is drawn. The rows are marked as schematic results in the
   sign-off report, although fb_core is extracted in every run.
+- With the kit's non-quasi-static MOS model on the start-up's long devices,
+  the 1 us ramp stops ngspice at CORE_OK's rise at ss and at tt with 3.6 V,
+  so those corners are checked with the quasi-static model only.
+
+READY's 300-clock count is simulated in CI with the RTL beside the analog
+IP; the routed cells' count was run at transistor level outside CI (logic
+alone, see the timing section).

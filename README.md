@@ -7,7 +7,9 @@ of EN. Its output capacitor CC is sized by pole-zero cancellation: the pole
 that CC forms at VREF sits on the zero that the mirror's drain coupling puts
 into the supply-to-output gain, so the rejection stays flat at its DC value
 of about 59 dB past 1 MHz. The core, fb_core, is drawn in Magic, and every
-bench simulates its extracted netlist.
+bench simulates its extracted netlist. The IP is delivered as the SPICE
+subcircuit flaband_top, with the control logic's routed cells inside, and
+doc/datasheet.rst describes it for the chip team that integrates it.
 
 ```
         VDDA                                                   VDDD
@@ -31,62 +33,81 @@ bench simulates its extracted netlist.
 ```
 ## Results
 
-The extracted column comes from one whole run of `signoff run
-signoff/flaband.toml` by `.ci/run` on a clean clone of commit 815742f, with
-fb_core's extracted netlist (C only, from `make extracted`) in the whole IP
-and the other blocks as schematics. The schematic column comes from `make
-schematic-results` on commit 848c2f4, which runs the same benches with
-fb_core's schematic (no wire loads). The untrimmed-offset row misses on the
-schematic: its 30 draws land on the devices in another order there, and the
-three-sigma figure moves by more than its margin between the two. Both cover
-the three corners tt_27c_3v3, ss_m40c_3v0 (-40 C, 3.0 V) and ff_85c_3v6
-(85 C, 3.6 V); the worst corner is given.
+Every figure is from the whole IP with fb_core's extracted netlist (C only,
+from `make extracted`) and the other blocks as schematics, at the three
+corners tt_27c_3v3, ss_m40c_3v0 (-40 C, 3.0 V) and ff_85c_3v6 (85 C, 3.6 V);
+the worst corner is given. Two sets of runs give them. Benches of the analog
+IP alone, whose circuit has not changed since, come from the whole `signoff
+run` by `.ci/run` on a clean clone of commit ee120aa (CI ee120aa below).
+Benches of the delivered top, READY, CC sizing, the model, the logic and the
+flow come from `signoff sim` runs of commit 5e42ffc, one bench at every
+corner (sim 5e42ffc). Logic and flow rows run once, at tt_27c_3v3.
 
-| Row | Limit | Schematic | Extracted | Corner (extracted) | Status |
+| Row | Limit | Worst | Corner | Run | Status |
 |---|---|---|---|---|---|
-| \|VREF - 1.200 V\| at code 8, typical | at most 10 mV | 0.79 mV | 0.79 mV | tt | met |
-| \|VREF - 1.200 V\| at code 8, every corner | at most 30 mV | 6.15 mV | 6.15 mV | ff | met |
-| Trim accuracy, 30 mismatch samples | at most 4 mV | 2.67 mV | 2.59 mV | tt, sample 25 | met |
-| Untrimmed offset, mean and 3 sigma, within the trim range | -39 to +45 mV | -48.0 to +51.5 mV | -32.3 to +33.8 mV | tt | met (extracted) |
-| Box-method drift after trim | at most 60 ppm/C | 12.96 ppm/C | 12.96 ppm/C | ss | met |
-| Drift after trim at typical (stretch) | at most 35 ppm/C | 6.13 ppm/C | 6.13 ppm/C | tt | met |
-| Largest trim step | at most 6 mV | 5.78 mV | 5.78 mV | tt | met |
-| Trim range about code 8 | at least 25 mV | 38.7 mV | 38.7 mV | ss | met |
-| Least supply rejection, DC to 1 MHz | at least 38 dB | 58.7 dB | 58.7 dB | ff | met |
-| Supply rejection at 20 MHz (stretch) | at least 30 dB | 57.8 dB | 58.2 dB | ff | met |
-| Capacitance at VREF | at most 20 pF | 16.5 pF | 16.6 pF | ss | met |
-| Output pole over ripple zero | 0.8 to 1.25 | 0.95 to 1.01 | 0.96 to 1.04 | all | met |
-| Settling from EN | at most 10 us | 4.40 us | 4.41 us | ss | met |
-| Settling after a 1 us ramp | at most 10 us | 4.05 us | 4.06 us | ss | met |
-| Settling after a 10 us ramp | at most 10 us | 1.80 us | 1.82 us | ss | met |
-| Settling after a 100 us and a 1 ms ramp | at most 10 us | 0 us | 0 us | all | met |
-| Largest HBT VCE, 1 us ramp | at most 1.5 V | 1.27 V | 1.16 V | ss | met |
-| Largest HBT VCE, 1 us ramp to 3.6 V | at most 1.5 V | 1.23 V | 1.12 V | ss at 3.6 V | met |
-| Largest HBT VCE, wake at 3.6 V | at most 1.5 V | 1.26 V | 1.13 V | ss at 3.6 V | met |
-| Smallest HBT VCE, settled | at least 0.4 V | 0.451 V | 0.451 V | ff | met |
-| Enabled supply current, tt | at most 60 uA | 37.9 uA | 37.9 uA | tt | met |
-| Power-down current, ff 85 C | at most 200 nA | 27.0 nA | 27.0 nA | ff | met |
-| Power-down current, VDDD absent | at most 200 nA | 1.07 nA | 1.07 nA | ff | met |
-| Loop phase margin | at least 45 deg | 92.4 deg | 91.8 deg | ff | met |
-| VREF after start-up from zero | at least 1.1 V | 1.194 V | 1.194 V | ff | met |
-| Kick once the core conducts | at most 1% | 1.3e-5 % | 1.3e-5 % | ss | met |
-| VREF where the kick lets go, every ramp and wake | at least 0.85 V | 1.17 V | 1.17 V | ff, 1 us ramp | met |
-| MG above VDDA, every ramp and wake | at most 0.2 V | 0.052 V | 0.038 V | ff, wake | met |
-| VREF above its final value, every ramp and wake | at most 10 mV | 0.051 mV | 0.035 mV | ss, 100 us ramp | met |
-| CORE_OK early, every ramp | 0 | 0 | 0 | all | met |
-| VDDA where CORE_OK rises, 1 ms ramp | 2.5 to 2.9 V | 2.82 to 2.83 V | 2.82 to 2.83 V | all | met |
-| READY after EN, 50 MHz | at most 10 us | 9.38 us | 9.40 us | ss | met |
-| VREF error where READY rises, 1 ms ramp | at most 1.2 mV | 1.18 mV | 1.18 mV | ff | met |
-| Code latched with VDDD last, pins tied | 8 | 8 | 8 | tt | met |
-| Code held through a loss of CORE_OK with EN high | 14 | 5 | 5 | tt | missed, listed |
-| VDDA where DOK lets CORE_OK rise, 100 mismatch samples at each corner | 2.5 to 3.0 V | the same run (no fb_core in the bench) | 2.77 to 2.90 V | ff, sample 84 | met |
+| \|VREF - 1.200 V\| at code 8, typical, delivered top | at most 10 mV | 0.79 mV | tt | sim 5e42ffc | met |
+| \|VREF - 1.200 V\| at code 8, every corner, delivered top | at most 30 mV | 6.15 mV | ff | sim 5e42ffc | met |
+| Trim accuracy, 30 mismatch samples | at most 4 mV | 2.59 mV | tt, sample 25 | CI ee120aa | met |
+| Untrimmed offset, mean and 3 sigma, within the trim range | -39 to +45 mV | -32.3 to +33.8 mV | tt | CI ee120aa | met |
+| Box-method drift after trim | at most 60 ppm/C | 12.96 ppm/C | ss | CI ee120aa | met |
+| Drift after trim at typical (stretch) | at most 35 ppm/C | 6.13 ppm/C | tt | CI ee120aa | met |
+| Largest trim step | at most 6 mV | 5.78 mV | tt | CI ee120aa | met |
+| Trim range about code 8 | at least 25 mV | 38.7 mV | ss | CI ee120aa | met |
+| Least supply rejection, DC to 1 MHz | at least 38 dB | 58.7 dB | ff | CI ee120aa | met |
+| Supply rejection at 20 MHz (stretch) | at least 30 dB | 58.2 dB | ff | CI ee120aa | met |
+| Capacitance at VREF | at most 20 pF | 16.6 pF | ss | CI ee120aa | met |
+| Output pole over ripple zero | 0.8 to 1.25 | 0.96 to 1.04 | all | sim 5e42ffc | met |
+| \|model - transistors\| rejection at 1 MHz | at most 2 dB | 0.063 dB | ff | sim 5e42ffc | met |
+| Model's least rejection, DC to 1 MHz | at least 38 dB | 58.7 dB | ff | sim 5e42ffc | met |
+| Settling from EN, delivered top | at most 10 us | 4.41 us | ss | sim 5e42ffc | met |
+| Settling after a 1 us ramp | at most 10 us | 4.06 us | ss | CI ee120aa | met |
+| Settling after a 10 us ramp | at most 10 us | 1.82 us | ss | CI ee120aa | met |
+| Settling after a 100 us and a 1 ms ramp | at most 10 us | 0 us | all | CI ee120aa | met |
+| Largest HBT VCE, 1 us ramp | at most 1.5 V | 1.16 V | ss | CI ee120aa | met |
+| Largest HBT VCE, 1 us ramp to 3.6 V | at most 1.5 V | 1.12 V | ss at 3.6 V | CI ee120aa | met |
+| Largest HBT VCE, wake at 3.6 V, delivered top | at most 1.5 V | 1.13 V | ss at 3.6 V | sim 5e42ffc | met |
+| Smallest HBT VCE, settled | at least 0.4 V | 0.451 V | ff | sim 5e42ffc | met |
+| Enabled supply current, tt, CLK at 50 MHz, READY's count running | at most 60 uA | 55.1 uA | tt | sim 5e42ffc | met |
+| Power-down current, ff 85 C, logic included | at most 200 nA | 37.4 nA | ff | sim 5e42ffc | met |
+| Power-down current, VDDD absent | at most 200 nA | 1.07 nA | ff | sim 5e42ffc | met |
+| Loop phase margin | at least 45 deg | 91.8 deg | ff | CI ee120aa | met |
+| VREF after start-up from zero | at least 1.1 V | 1.194 V | ff | CI ee120aa | met |
+| Kick once the core conducts | at most 1% | 1.3e-5 % | ss | CI ee120aa | met |
+| VREF where the kick lets go, every ramp and wake | at least 0.85 V | 1.17 V | ff | CI ee120aa, sim 5e42ffc | met |
+| MG above VDDA, every ramp and wake | at most 0.2 V | 0.038 V | ff, wake | sim 5e42ffc | met |
+| VREF above its final value, every ramp and wake | at most 10 mV | 0.035 mV | ss, 100 us ramp | CI ee120aa | met |
+| CORE_OK early, every ramp | 0 | 0 | all | CI ee120aa | met |
+| VDDA where CORE_OK rises, 1 ms ramp | 2.5 to 2.9 V | 2.82 to 2.83 V | all | CI ee120aa | met |
+| VDDA where DOK lets CORE_OK rise, 100 mismatch samples at each corner | 2.5 to 3.0 V | 2.77 to 2.90 V | ff, sample 84 | CI ee120aa | met |
+| READY after EN, 50 MHz, logic in d_cosim | at most 10 us | 9.40 us | ss | sim 5e42ffc | met |
+| \|VREF - final\| when READY rises | at most 1.2 mV | 0.001 mV | tt | sim 5e42ffc | met |
+| VREF error where READY would rise, 1 ms ramp | at most 1.2 mV | 1.18 mV | ff | CI ee120aa | met |
+| Code latched with VDDD last, pins tied | 8 | 8 | all | sim 5e42ffc | met |
+| Code held through a loss of CORE_OK with EN high | 14 | 5 | all | sim 5e42ffc | missed, listed |
+| Failed checks of the logic's self-checking bench | 0 | 0 of 50 | | sim 5e42ffc | met |
+| Unknown outputs after reset in Icarus | 0 | 0 | | sim 5e42ffc | met |
+| Worst setup slack, slow and fast, 5% derate | at least 0 ns | 4.53 ns | slow | sim 5e42ffc | met |
+| Worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.118 ns | fast | sim 5e42ffc | met |
+| Router violations | 0 | 0 | | sim 5e42ffc | met |
 
-signoff marks every row of flaband.toml "on the schematic", because the
-blocks other than fb_core are not drawn yet, although fb_core is extracted in
-every run (`signoff/pending`, extracted_rows). The logic's self-checking
-bench, reset test and OpenROAD flow are not built yet.
-Every row that is not met, and every part not yet built, stands in
-`signoff/pending` with its reason, and CI prints that list.
+The schematic of fb_core (`make schematic-results`, commit 848c2f4) misses
+the untrimmed-offset row (-48.0 to +51.5 mV): its 30 draws land on the
+devices in another order there, and the three-sigma figure moves by more
+than its margin between the two netlists. signoff marks every row of
+flaband.toml "on the schematic", because the blocks other than fb_core are
+not drawn yet, although fb_core is extracted in every run
+(`signoff/pending`, extracted_rows). Every row that is not met, and every
+part not yet built, stands in `signoff/pending` with its reason, and CI
+prints that list.
+
+The top, wake and current benches run the IP as delivered, with the logic's
+routed netlist at transistor level. The top and wake benches keep CLK low,
+because EN wakes the core without it; the current bench starts CLK once the
+core is up and averages over 1 us of READY's count, the logic's busiest
+state. READY's own timing comes from the ready bench, with the RTL in
+d_cosim beside the analog IP, because 300 clocks of the cell netlist beside
+the analog core would take ngspice over 40 minutes. The failure note on
+transients with the cell netlist has the details.
 
 The drawn core also has a configuration of its own, signoff/fb_core.toml,
 which ends SIGNOFF PASS in the same CI run: the kit's DRC finds nothing, LVS
@@ -216,22 +237,29 @@ low for the first 50 us of each, and draws doc/model_records.png.
 
 ## Set-up and tests
 
-The machine must have ngspice 45, xschem, Icarus Verilog, Magic, a Python
-with the klayout module at PYTHON_EXE (default /opt/eda/bin/python3), the IHP
-SG13G2 kit under PDK_ROOT and `signoff`, the project's sign-off command. signoff is a
+The machine must have ngspice 45, xschem, Icarus Verilog, Magic, Yosys,
+OpenROAD with OpenROAD-flow-scripts at FLOW_HOME (default /opt/orfs/flow),
+OpenVAF, a Python with the klayout module at PYTHON_EXE (default
+/opt/eda/bin/python3), the IHP SG13G2 kit under PDK_ROOT and `signoff`, the
+project's sign-off command. signoff is a
 tool that the project needs and does not contain. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in signoff/pending.
 
 ```
 make run     # the whole IP at typical: top, wake and rejection benches
-make test    # draws and extracts fb_core, unit tests, then signoff run on every configuration in signoff/
+make test    # draws and extracts fb_core, runs the logic's flow, unit tests, then signoff run on every configuration in signoff/
 ```
 
 `make test` needs numpy, matplotlib and pytest for python3 (`.ci/run`
 installs them). The specification names scipy as well, but no measurement
-needs it yet. CI took 8.5 minutes on 8 cores (commit 815742f). Outside CI, `make plots`
-remakes doc/rejection_cc.png, `make layout-png` draws doc/fb_core_layout.png
+needs it yet. CI took 8.5 minutes on 8 cores at commit 815742f, before the
+delivered top; its cell netlist adds the longest runs, about 18 minutes for
+each corner of the current bench, which run side by side. `make
+logic-netlist` runs the stock flow and types its netlist out into
+build/logic, which CI compares with the committed spice/flaband_ctrl_cells.spice.
+Outside CI, `make plots` remakes the datasheet's plots in doc/ from the
+cc_sizing and model benches, `make layout-png` draws doc/fb_core_layout.png
 from the GDS, `make crossings` writes doc/crossings.rst, `make
 model-records` draws doc/model_records.png, and `make schematic-results`
 runs every bench on fb_core's schematic.
@@ -239,12 +267,13 @@ runs every bench on fb_core's schematic.
 | Folder | Holds |
 |---|---|
 | xschem/ | leaf cells and the scripts that type out the regular ones |
-| spice/ | the IP above its cells, and the logic's d_cosim wrapper |
-| rtl/ | flaband_ctrl.sv |
+| spice/ | the IP above its cells, the delivered top, the logic's cell netlist and its d_cosim wrapper |
+| rtl/ | flaband_ctrl.sv and its clock gate |
+| flow/ | the stock OpenROAD flow's configuration and SDC, its run script, and the script that types its netlist out as SPICE |
 | layout/ | fb_core.tcl (Magic), the EXTBlock and extracted-model scripts, the rule check |
 | crossings/ | the configuration of the crossings, which adds corners to the sign-off one |
 | model/ | flaband.va, the behavioural model |
-| benches/ | ngspice decks and the command benches (trim_mc, drift, cc_sizing, model) |
+| benches/ | ngspice decks, the command benches (trim_mc, drift, cc_sizing, model, logic) and the logic's SystemVerilog testbenches |
 | flaband/ | measurements (drift, rejection, settling, loop gain, model fits), post-processing, plots and the model's records |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest cases, and the planted faults as patches |
