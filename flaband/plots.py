@@ -63,9 +63,9 @@ def small_figure():
     return plt.subplots(figsize=(5, 3.2), dpi=100)
 
 
-def finish(figure, axis, png):
+def finish(figure, axis, png, **legend):
     axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=8)
+    axis.legend(**(legend or {"fontsize": 8}))
     figure.tight_layout()
     figure.savefig(png)
 
@@ -96,9 +96,7 @@ def corners(folder, png):
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("supply rejection (dB)")
     axis.set_title("VDDA through 10 ohm to VREF, 5 pF, extracted fb_core", fontsize=9)
-    finish(figure, axis, png)
-    axis.legend(fontsize=6, loc="lower left")
-    figure.savefig(png)
+    finish(figure, axis, png, fontsize=6, loc="lower left")
 
 
 def wake(folder, png):
@@ -113,9 +111,7 @@ def wake(folder, png):
     axis.set_xlabel("time from EN (us)")
     axis.set_ylabel("VREF (V)")
     axis.set_title("Wake-up from EN, supply settled, 5 pF", fontsize=9)
-    finish(figure, axis, png)
-    axis.legend(fontsize=6, loc="lower right")
-    figure.savefig(png)
+    finish(figure, axis, png, fontsize=6, loc="lower right")
 
 
 def trim(folder, png):

@@ -108,6 +108,22 @@ module flaband_ctrl_tb;
     #(FULL_WAKE);
   endtask
 
+  // EN falls with the clock, which starts again only once core_ok is back up,
+  // so no edge can clear a count left from before
+  task automatic restart_after_stopped_clock(input string name);
+    en = 1'b0;
+    clock_running = 1'b0;
+    #(5us);
+    watch_ready();
+    en = 1'b1;
+    @(posedge core_ok);
+    #(1us);
+    check({name, "_no_ready"}, ready === 1'b0);
+    clock_running = 1'b1;
+    #(FULL_WAKE - CORE_OK_DELAY);
+    check_full_count({name, "_ready_count"});
+  endtask
+
   // Inputs move 3 ns off the clock edges, which fall on multiples of 10 ns
   initial begin
     realtime en_rise;
@@ -176,34 +192,12 @@ module flaband_ctrl_tb;
     check_full_count("long_en_after_short_ready_count");
 
     // CLK stopped in power-down
-    // The clock stops as EN falls and starts again only when core_ok rises,
-    // so no edge can clear a count left from before.
-    en = 1'b0;
-    clock_running = 1'b0;
-    #(5us);
-    watch_ready();
-    en = 1'b1;
-    @(posedge core_ok);
-    #(1us);
-    check("stopped_clock_no_ready", ready === 1'b0);
-    clock_running = 1'b1;
-    #(FULL_WAKE - CORE_OK_DELAY);
-    check_full_count("stopped_clock_after_full_count_ready_count");
+    restart_after_stopped_clock("stopped_clock");
 
     power_down();
     en = 1'b1;
     #(CORE_OK_DELAY + (WAKE_CYCLES / 2) * PERIOD);
-    en = 1'b0;
-    clock_running = 1'b0;
-    #(5us);
-    watch_ready();
-    en = 1'b1;
-    @(posedge core_ok);
-    #(1us);
-    check("stopped_clock_mid_count_no_ready", ready === 1'b0);
-    clock_running = 1'b1;
-    #(FULL_WAKE - CORE_OK_DELAY);
-    check_full_count("stopped_clock_mid_count_ready_count");
+    restart_after_stopped_clock("stopped_clock_mid_count");
 
     // CORE_OK lost and regained
     // VDDA dips below the detector's trip for 500 ns with EN high.
