@@ -1,7 +1,7 @@
-* Flaband supply current as delivered: powered down with the pins static, enabled with CLK at 50 MHz
-* CLK starts once the core is up at every corner, so the window sees READY's count running,
-* the busiest state of the logic. A full count of the cell netlist beside the analog core
-* would take ngspice over 40 minutes.
+* Flaband supply current as delivered: powered down before and after a wake, enabled with CLK at 50 MHz
+* CLK starts once the core is up at every corner, so the enabled window sees READY's count
+* running, the busiest state of the logic, and stops as EN falls. A full count of the cell
+* netlist beside the analog core would take ngspice over 40 minutes.
 .include $ROOT/spice/flaband.spice
 .include $ROOT/spice/flaband_ctrl_cells.spice
 .include $ROOT/spice/flaband_top.spice
@@ -9,25 +9,29 @@
 .param vddd_on = 1
 .param t_en = 20u
 .param t_clock = {t_en + 4.5u}
-.param t_end = {t_en + 6u}
+.param t_off = {t_en + 6u}
+.param t_end = {t_off + 7u}
 .param period = 20n
 .param edge = 200p
 * CLK's own edges: 1 ns, as from a long 1.2 V clock line. With 200 ps edges the cell
 * netlist's transistors stopped ngspice with 'timestep too small' while clocked.
 .param clock_edge = 1n
+.param clocks = {(t_off - t_clock) / period}
 .csparam t_en_s = {t_en}
+.csparam t_off_s = {t_off}
 .csparam t_end_s = {t_end}
 .csparam half_vddd = {vddd / 2}
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd * vddd_on}
 
-* pins through 1k: reset released, code 8, CLK static until the core is up
+* pins through 1k: reset released, code 8, CLK static until the core is up and again
+* once EN has fallen
 Vrst rst_src 0 {vddd * vddd_on}
 Rrst rst_src rst_n 1k
-Ven en_src 0 pwl(0 0 {t_en} 0 {t_en + edge} {vddd * vddd_on})
+Ven en_src 0 pwl(0 0 {t_en} 0 {t_en + edge} {vddd * vddd_on} {t_off} {vddd * vddd_on} {t_off + edge} 0)
 Ren en_src en 1k
-Vclk clk_src 0 pulse(0 {vddd * vddd_on} {t_clock} {clock_edge} {clock_edge} {period / 2 - clock_edge} {period})
+Vclk clk_src 0 pulse(0 {vddd * vddd_on} {t_clock} {clock_edge} {clock_edge} {period / 2 - clock_edge} {period} {clocks})
 Rclk clk_src clk 1k
 Vt3 t3_src 0 {vddd * vddd_on}
 Rt3 t3_src trim3 1k
@@ -49,35 +53,54 @@ save vref xdut.vddl i(vdda) i(vddd)
 * HBT 1.2 us into the clocked window, where 2 ns ran through.
 tran 2n $&t_end_s 0 2n
 
-* powered down, every pin static
-let t_off_from = t_en_s - 10u
-meas tran vdda_off avg i(vdda) from=$&t_off_from to=$&t_en_s
-meas tran vddd_off avg i(vddd) from=$&t_off_from to=$&t_en_s
+* powered down before the first wake, every pin static
+let t_before_from = t_en_s - 10u
+meas tran vdda_before avg i(vdda) from=$&t_before_from to=$&t_en_s
+meas tran vddd_before avg i(vddd) from=$&t_before_from to=$&t_en_s
 
-* enabled, 50 MHz: the last 1 us, a whole number of periods, while READY's count runs
-let t_on_from = t_end_s - 1u
-meas tran vdda_on avg i(vdda) from=$&t_on_from to=$&t_end_s
-meas tran vddd_on avg i(vddd) from=$&t_on_from to=$&t_end_s
-meas tran vref_on avg v(vref) from=$&t_on_from to=$&t_end_s
+* enabled, 50 MHz: the last 1 us before EN falls, a whole number of periods, while
+* READY's count runs
+let t_on_from = t_off_s - 1u
+meas tran vdda_on avg i(vdda) from=$&t_on_from to=$&t_off_s
+meas tran vddd_on avg i(vddd) from=$&t_on_from to=$&t_off_s
+meas tran vref_on avg v(vref) from=$&t_on_from to=$&t_off_s
+
+* powered down again after the wake, from 2 us after EN falls
+let t_after_from = t_off_s + 2u
+meas tran vdda_after avg i(vdda) from=$&t_after_from to=$&t_end_s
+meas tran vddd_after avg i(vddd) from=$&t_after_from to=$&t_end_s
+meas tran vddd_after_peak min i(vddd) from=$&t_after_from to=$&t_end_s
+
 let on_ua = -(vdda_on + vddd_on) * 1e6
-let off_na = -(vdda_off + vddd_off) * 1e9
-let off_vdda_na = -vdda_off * 1e9
-let off_vddd_na = -vddd_off * 1e9
 let on_vdda_ua = -vdda_on * 1e6
 let on_vddd_ua = -vddd_on * 1e6
+let off_before_na = -(vdda_before + vddd_before) * 1e9
+let off_after_na = -(vdda_after + vddd_after) * 1e9
+let off_after_peak_na = -vddd_after_peak * 1e9
+let off_na = off_before_na
+if off_after_na gt off_before_na
+ let off_na = off_after_na
+end
+let off_vdda_na = -vdda_before * 1e9
+let off_vddd_na = -vddd_before * 1e9
 echo "on_ua = $&on_ua"
 echo "on_vdda_ua = $&on_vdda_ua"
 echo "on_vddd_ua = $&on_vddd_ua"
 echo "off_na = $&off_na"
+echo "off_before_na = $&off_before_na"
+echo "off_after_na = $&off_after_na"
+echo "off_after_vddd_peak_na = $&off_after_peak_na"
 echo "off_vdda_na = $&off_vdda_na"
 echo "off_vddd_na = $&off_vddd_na"
 echo "vref_on_v = $&vref_on"
 
 * the logic's switched supply: low while powered down, its droop while clocked
-meas tran vddl_off avg v(xdut.vddl) from=$&t_off_from to=$&t_en_s
-meas tran vddl_min min v(xdut.vddl) from=$&t_on_from to=$&t_end_s
-echo "vddl_off_v = $&vddl_off"
+meas tran vddl_before avg v(xdut.vddl) from=$&t_before_from to=$&t_en_s
+meas tran vddl_min min v(xdut.vddl) from=$&t_on_from to=$&t_off_s
+meas tran vddl_after max v(xdut.vddl) from=$&t_after_from to=$&t_end_s
+echo "vddl_off_v = $&vddl_before"
 echo "vddl_min_v = $&vddl_min"
+echo "vddl_after_v = $&vddl_after"
 
 * power-down with VDDD absent, every pin at 0
 alterparam vddd_on = 0

@@ -56,12 +56,12 @@ CLK after CORE_OK and then raises READY.
 The logic is the stock OpenROAD flow's routed netlist of 77 kit cells. Its
 flops and latches would leak about 0.6 uA at ff and 85 C, three times the
 power-down budget, so it runs from its own rail VDDL, which a thick-oxide
-header in fb_pwr connects to VDDD only while the core is enabled. The core
-enable itself and READY's isolation are a few always-on gates in fb_pwr.
-To keep the clocked current small the count runs as a two-bit prescaler and
-a tick count at a quarter of the clock rate, and clock gates stop every flop
-that has nothing to do, so once READY is up only three gating latches see
-CLK.
+header in fb_pwr connects to VDDD only while the core is enabled (an NMOS
+pulls it to VSS otherwise). The core enable itself and READY's isolation are
+a few always-on gates in fb_pwr. To keep the clocked current small the count
+runs as a two-bit prescaler and a tick count at a quarter of the clock rate,
+and clock gates stop every flop that has nothing to do, so once READY is up
+only three gating latches see CLK.
 
 Pins
 ----
@@ -126,9 +126,11 @@ VREF settled to 1.2 mV after EN    1.88 us  2.84 us  4.41 us  wake, delivered to
 
 READY's timing comes from the RTL in d_cosim beside the analog IP, because
 300 clocks of the routed cells beside the analog core take ngspice too long
-for every corner. The cells' own count was checked at transistor level
-outside CI, at tt and ff, where READY rose 302 clocks after CORE_OK as in the
-RTL (a logic-only deck run before the clock gates went in).
+for every corner. The cells' own count was run at transistor level outside
+CI: the routed cells of commit ca76daa alone at tt raised READY 302 clocks
+after CORE_OK and drew 17.7 uA from VDDD while counting and 5.5 uA once
+READY was up, and a review run of fb_pwr with the cells at ss gave the same
+count.
 
 Electrical characteristics
 --------------------------

@@ -262,6 +262,40 @@ findings, and cases 28 to 30 come from a second review of the logic alone.
      - logic_reset: benches/logic/reset_tb.sv drives this sequence and reads
        no unknown output
 
+   * - 31
+     - Power-down after a wake, ff and 85 C, code 8, EN high from 12 to
+       22 us: VDDL fell only through the logic's leakage, TRIMQ followed it
+       through mid-supply into fb_trim's VDDD inverters, and VDDD drew
+       15.2 uA on average from 25 to 35 us (34.9 uA peak, above 200 nA for
+       13 us; at tt for 0.7 ms). The current bench measured power-down only
+       before the first wake.
+     - serious
+     - fb_pwr pulls VDDL to VSS with an lv NMOS while CORE_EN is low. The
+       current bench adds a power-down window from 2 us after EN falls, and
+       its off_na is the worse of the two windows.
+     - powerdown_current (current bench, off_after_na)
+   * - 32
+     - The current bench stopped at tt with 'timestep too small' at an HBT
+       0.48 us into its clocked window (commit 06876d7, steps of up to
+       10 ns), so supply_current had no figure at its only corner. A deck of
+       fb_pwr and the cells alone stopped the same way at tt.
+     - serious
+     - Steps of at most 2 ns in the current bench (commit 5e42ffc), which
+       ran through at every corner; the failure note on transients with the
+       cell netlist says so.
+     - supply_current at tt_27c_3v3
+   * - 33
+     - No CI run shows READY coming from the routed cells through fb_pwr:
+       top and wake hold CLK low, ready runs the RTL in d_cosim, and current
+       clocks 1.5 us. The review's own runs found no fault there (0
+       mismatches between the RTL and the cells in about 150,000 clock
+       checks in Icarus at zero delay, and READY 302 clocks after CORE_OK
+       for fb_pwr and the cells at transistor level at ss, 49 minutes).
+     - minor
+     - Not done in this step: a gate-level run of the committed netlist
+       against the RTL in the logic bench.
+     - Listed in signoff/pending (logic_netlist_count)
+
 Cases 28 to 30 come from a second review, of the logic alone after the
 held latch of case 26, which drove its own Icarus benches through enable,
 reset, CORE_OK and power sequences and found nothing else wrong. It also
@@ -278,3 +312,16 @@ digits, so two close time points could print as one. The ramp and wake
 benches now print 15 digits, and ramp_1us, ramp_10us, ramp_100us, ramp_1ms
 and wake run to their ends at that crossing with every row met. The
 reviewer's own 1 to 10 ms decks, which also aborted there, were not rerun.
+
+Cases 31 to 33 come from a review of the third step's changes to the
+architecture: the delivered top with the logic's routed cells, fb_pwr's
+switched supply, the clock-gated wake counter and the arrangement of the top,
+wake, ready and current benches. The reviewer ran its own decks from commit
+06876d7 and found the rest held: READY on the same clock edge from the old
+RTL, the new RTL and the cells; VDDL's droop on clock edges (lowest 1.032 V
+at ss with 1.08 V); VDDD last with EN, RST_N and TRIM3 tied to it (code 8
+at ss and ff, 200 us and 1 us ramps); leakage before the first wake (37.4 nA
+at ff and 85 C); READY's isolation while VDDL decays; and VDDL's power-up
+(1.1 mA peak at ff, settled within 200 ns). VDDA dips with EN high and
+RST_N pulses were not run on the new top.
+

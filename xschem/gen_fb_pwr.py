@@ -41,6 +41,12 @@ def main():
     sheet.mos("sg13_hv_pmos", "MHEAD", 600, 0, "50u", "0.45u", ng=10, D="VDDL", G="ENB", S="VDDD", B="VDDD")
     sheet.text(600, -140, "header: VDDL follows VDDD while CORE_EN is high")
 
+    # VDDL pulled to VSS in power-down. Left to the logic's leakage it took up to
+    # 0.7 ms to fall, and TRIMQ near mid-supply then drove fb_trim's inverters
+    # into crowbar current (35 uA at ff, 85 C).
+    sheet.mos("sg13_lv_nmos", "MPULL", 700, 200, "2u", "0.13u", D="VDDL", G="ENB", S="VSS", B="VSS")
+    sheet.text(700, 120, "VDDL discharge while powered down")
+
     # decoupling of VDDL for the clock edges, about 0.3 pC each
     for unit in range(4):
         sheet.cmim(f"CDEC_{unit + 1}", 800 + 100 * unit, 0, "30u", P="VDDL", M="VSS")

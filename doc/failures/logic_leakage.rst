@@ -15,3 +15,10 @@ supply (VDDL) with a thick-oxide PMOS header that leaks picoamps, and gives
 the core enable and READY from a few always-on lv gates. The logic powers
 up with EN, takes TRIM through its open latch and is cleared by clear_n
 until CORE_OK, as on a cold start.
+
+The first fb_pwr left VDDL to fall through the logic's own leakage once EN
+fell. That took 13 us at ff and 85 C and 0.7 ms at tt, and meanwhile the
+latched TRIMQ lines passed through mid-supply into fb_trim's VDDD inverters,
+which drew up to 35 uA. An lv NMOS now pulls VDDL to VSS while CORE_EN is
+low, and the current bench measures power-down after a wake as well as
+before the first one.

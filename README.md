@@ -142,7 +142,7 @@ ranges (`make crossings`), misses included.
 | fb_ls | xschem | ratioed level shifter, VDDD up to VDDA | VDDD VDDA VSS IN OUT OUTB |
 | fb_lsdn | xschem | level shifter, VDDA down to VDDD | VDDA VDDD VSS IN OUT |
 | fb_pd | xschem | power-down switches | VDDA VSS MG VC VREF EN_HV ENB_HV |
-| fb_pwr | xschem (typed out by gen_fb_pwr.py) | always-on core enable, thick-oxide header from VDDD to the logic's VDDL, 5.4 pF on VDDL, READY isolation | VDDD VSS VDDL EN RST_N READY_IN CORE_EN READY |
+| fb_pwr | xschem (typed out by gen_fb_pwr.py) | always-on core enable, thick-oxide header from VDDD to the logic's VDDL, VDDL pulled to VSS in power-down, 5.4 pF on VDDL, READY isolation | VDDD VSS VDDL EN RST_N READY_IN CORE_EN READY |
 | flaband | hand-written SPICE | the analog IP | VDDA VDDD VSS VREF EN_CORE TRIM3 TRIM2 TRIM1 TRIM0 CORE_OK |
 | flaband_ctrl | SystemVerilog | enable, trim latch, wake counter | clk rst_n en trim[3:0] core_ok core_en trim_q[3:0] ready |
 | flaband_ctrl_cells | SPICE typed out by flow/to_spice.py from the stock flow's routed netlist | flaband_ctrl over the kit's standard cells | VDDD VSS CLK RST_N EN TRIM3..0 CORE_OK CORE_EN TRIMQ3..0 READY |
