@@ -116,7 +116,7 @@ VREF is already within 1.2 mV of its final value (settling takes 1.9 to
 .. image:: wake.png
 
 =================================  =======  =======  =======  ==========================
-Timing (50 MHz CLK)                ff       tt       ss       Source (sim 5e42ffc)
+Timing (50 MHz CLK)                ff       tt       ss       Source (sim)
 =================================  =======  =======  =======  ==========================
 CORE_OK after EN                   1.14 us  1.93 us  3.37 us  top, delivered top
 READY after EN                     7.18 us  7.96 us  9.40 us  ready, logic in d_cosim
@@ -143,9 +143,9 @@ loads.
 
 Figures marked CI come from the whole sign-off run by CI on a clean clone of
 commit ee120aa, whose analog benches are unchanged since. Figures marked sim
-come from ``signoff sim`` runs of commit 5e42ffc, which put the delivered top
-(analog IP, fb_pwr and the logic's routed cells) into the top, wake and
-current benches.
+come from ``signoff sim`` runs of commit 5e42ffc, and those of the top, wake
+and current benches, which run the delivered top (analog IP, fb_pwr and the
+logic's routed cells), from runs of commit accfea7.
 
 ===========================================  ========  ========  ========  ======  =========
 Parameter                                    ff        tt        ss        Unit    Source
@@ -164,7 +164,7 @@ Settling after a 1 us supply ramp            1.50      2.48      4.06      us   
 CORE_OK after EN                             1.14      1.93      3.37      us      sim, top
 READY after EN, 50 MHz                       7.18      7.96      9.40      us      sim, ready
 Enabled current, CLK 50 MHz, count running   72.3      55.1      41.7      uA      sim
-Power-down current, pins static              37.4      3.2       0.9       nA      sim
+Power-down current, before and after a wake  38.1      3.2       1.0       nA      sim
 Power-down current, VDDD absent              1.07      0.76      0.69      nA      sim
 VDDA at which CORE_OK rises, 1 ms ramp       2.821     2.827     2.834     V       CI
 Largest HBT VCE, 1 us ramp                   0.96      1.05      1.16      V       CI

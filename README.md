@@ -39,14 +39,16 @@ corners tt_27c_3v3, ss_m40c_3v0 (-40 C, 3.0 V) and ff_85c_3v6 (85 C, 3.6 V);
 the worst corner is given. Two sets of runs give them. Benches of the analog
 IP alone, whose circuit has not changed since, come from the whole `signoff
 run` by `.ci/run` on a clean clone of commit ee120aa (CI ee120aa below).
-Benches of the delivered top, READY, CC sizing, the model, the logic and the
-flow come from `signoff sim` runs of commit 5e42ffc, one bench at every
-corner (sim 5e42ffc). Logic and flow rows run once, at tt_27c_3v3.
+Benches of READY, CC sizing, the model, the logic and the flow come from
+`signoff sim` runs of commit 5e42ffc, one bench at every corner (sim
+5e42ffc), and the benches of the delivered top (top, wake and current) from
+runs of commit accfea7, which added the pull-down on VDDL (sim accfea7).
+Logic and flow rows run once, at tt_27c_3v3.
 
 | Row | Limit | Worst | Corner | Run | Status |
 |---|---|---|---|---|---|
-| \|VREF - 1.200 V\| at code 8, typical, delivered top | at most 10 mV | 0.79 mV | tt | sim 5e42ffc | met |
-| \|VREF - 1.200 V\| at code 8, every corner, delivered top | at most 30 mV | 6.15 mV | ff | sim 5e42ffc | met |
+| \|VREF - 1.200 V\| at code 8, typical, delivered top | at most 10 mV | 0.79 mV | tt | sim accfea7 | met |
+| \|VREF - 1.200 V\| at code 8, every corner, delivered top | at most 30 mV | 6.15 mV | ff | sim accfea7 | met |
 | Trim accuracy, 30 mismatch samples | at most 4 mV | 2.59 mV | tt, sample 25 | CI ee120aa | met |
 | Untrimmed offset, mean and 3 sigma, within the trim range | -39 to +45 mV | -32.3 to +33.8 mV | tt | CI ee120aa | met |
 | Box-method drift after trim | at most 60 ppm/C | 12.96 ppm/C | ss | CI ee120aa | met |
@@ -59,22 +61,22 @@ corner (sim 5e42ffc). Logic and flow rows run once, at tt_27c_3v3.
 | Output pole over ripple zero | 0.8 to 1.25 | 0.96 to 1.04 | all | sim 5e42ffc | met |
 | \|model - transistors\| rejection at 1 MHz | at most 2 dB | 0.063 dB | ff | sim 5e42ffc | met |
 | Model's least rejection, DC to 1 MHz | at least 38 dB | 58.7 dB | ff | sim 5e42ffc | met |
-| Settling from EN, delivered top | at most 10 us | 4.41 us | ss | sim 5e42ffc | met |
+| Settling from EN, delivered top | at most 10 us | 4.41 us | ss | sim accfea7 | met |
 | Settling after a 1 us ramp | at most 10 us | 4.06 us | ss | CI ee120aa | met |
 | Settling after a 10 us ramp | at most 10 us | 1.82 us | ss | CI ee120aa | met |
 | Settling after a 100 us and a 1 ms ramp | at most 10 us | 0 us | all | CI ee120aa | met |
 | Largest HBT VCE, 1 us ramp | at most 1.5 V | 1.16 V | ss | CI ee120aa | met |
 | Largest HBT VCE, 1 us ramp to 3.6 V | at most 1.5 V | 1.12 V | ss at 3.6 V | CI ee120aa | met |
-| Largest HBT VCE, wake at 3.6 V, delivered top | at most 1.5 V | 1.13 V | ss at 3.6 V | sim 5e42ffc | met |
-| Smallest HBT VCE, settled | at least 0.4 V | 0.451 V | ff | sim 5e42ffc | met |
-| Enabled supply current, tt, CLK at 50 MHz, READY's count running | at most 60 uA | 55.1 uA | tt | sim 5e42ffc | met |
-| Power-down current, ff 85 C, logic included | at most 200 nA | 37.4 nA | ff | sim 5e42ffc | met |
-| Power-down current, VDDD absent | at most 200 nA | 1.07 nA | ff | sim 5e42ffc | met |
+| Largest HBT VCE, wake at 3.6 V, delivered top | at most 1.5 V | 1.13 V | ss at 3.6 V | sim accfea7 | met |
+| Smallest HBT VCE, settled | at least 0.4 V | 0.451 V | ff | sim accfea7 | met |
+| Enabled supply current, tt, CLK at 50 MHz, READY's count running | at most 60 uA | 55.1 uA | tt | sim accfea7 | met |
+| Power-down current, ff 85 C, logic included, before and after a wake | at most 200 nA | 38.1 nA | ff | sim accfea7 | met |
+| Power-down current, VDDD absent | at most 200 nA | 1.07 nA | ff | sim accfea7 | met |
 | Loop phase margin | at least 45 deg | 91.8 deg | ff | CI ee120aa | met |
 | VREF after start-up from zero | at least 1.1 V | 1.194 V | ff | CI ee120aa | met |
 | Kick once the core conducts | at most 1% | 1.3e-5 % | ss | CI ee120aa | met |
-| VREF where the kick lets go, every ramp and wake | at least 0.85 V | 1.17 V | ff | CI ee120aa, sim 5e42ffc | met |
-| MG above VDDA, every ramp and wake | at most 0.2 V | 0.038 V | ff, wake | sim 5e42ffc | met |
+| VREF where the kick lets go, every ramp and wake | at least 0.85 V | 1.17 V | ff | CI ee120aa, sim accfea7 | met |
+| MG above VDDA, every ramp and wake | at most 0.2 V | 0.038 V | ff, wake | sim accfea7 | met |
 | VREF above its final value, every ramp and wake | at most 10 mV | 0.035 mV | ss, 100 us ramp | CI ee120aa | met |
 | CORE_OK early, every ramp | 0 | 0 | all | CI ee120aa | met |
 | VDDA where CORE_OK rises, 1 ms ramp | 2.5 to 2.9 V | 2.82 to 2.83 V | all | CI ee120aa | met |
