@@ -104,6 +104,10 @@ def net_names(module):
 def wire_loads(spef, module, names):
     """Each net's total capacitance from the flow's SPEF, in farads, by SPICE node."""
     text = spef.read_text()
+    unit = re.search(r"^\*C_UNIT (\S+) (PF|FF)\s*$", text, re.M)
+    if not unit:
+        fail(f"{spef}: no *C_UNIT in PF or FF")
+    farads = float(unit.group(1)) * {"PF": 1e-12, "FF": 1e-15}[unit.group(2)]
     aliases = dict(re.findall(r"^\*(\d+) (\S+)$", text, re.M))
     nodes = {}
     for port, net in module["ports"].items():
@@ -119,7 +123,7 @@ def wire_loads(spef, module, names):
         node = nodes.get(name.replace("\\", ""))
         if node is None:
             fail(f"{spef}: net {name} is not in the netlist")
-        loads[node] = loads.get(node, 0.0) + float(value) * 1e-12
+        loads[node] = loads.get(node, 0.0) + float(value) * farads
     if not loads:
         fail(f"{spef}: no D_NET sections")
     return loads

@@ -32,11 +32,11 @@ endmodule
 """
 
 
-def run(tmp_path, body, name="out.spice"):
+def run(tmp_path, body, name="out.spice", options=()):
     verilog = tmp_path / "6_final.v"
     verilog.write_text(PORTS + body)
     output = tmp_path / name
-    status = subprocess.run([sys.executable, str(SCRIPT), str(verilog), str(output)],
+    status = subprocess.run([sys.executable, str(SCRIPT), str(verilog), str(output), *options],
                             capture_output=True, text=True)
     return status, output
 
@@ -106,14 +106,9 @@ SPEF = """*SPEF "ieee 1481-1999"
 
 
 def run_with_spef(tmp_path, spef_text):
-    verilog = tmp_path / "6_final.v"
-    verilog.write_text(PORTS + BODY)
     spef = tmp_path / "6_final.spef"
     spef.write_text(spef_text)
-    output = tmp_path / "wired.spice"
-    status = subprocess.run([sys.executable, str(SCRIPT), str(verilog), str(output), "--spef", str(spef)],
-                            capture_output=True, text=True)
-    return status, output
+    return run(tmp_path, BODY, "wired.spice", ["--spef", str(spef)])
 
 
 def test_wire_loads_land_on_their_nets(tmp_path):
@@ -130,4 +125,12 @@ def test_unknown_or_empty_spef_fails(tmp_path):
     status, _ = run_with_spef(tmp_path, SPEF.replace("*2 clear_n", "*2 no_such_net"))
     assert status.returncode != 0
     status, _ = run_with_spef(tmp_path, "*SPEF garbled\n")
+    assert status.returncode != 0
+
+
+def test_spef_capacitance_unit_is_read(tmp_path):
+    status, output = run_with_spef(tmp_path, SPEF.replace("*C_UNIT 1 PF", "*C_UNIT 1 FF"))
+    assert status.returncode == 0, status.stderr
+    assert "cw_CLK CLK VSS 5.5e-18" in output.read_text().splitlines()
+    status, _ = run_with_spef(tmp_path, SPEF.replace("*C_UNIT 1 PF", "*C_UNIT 1 NF"))
     assert status.returncode != 0
