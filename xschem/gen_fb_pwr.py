@@ -43,7 +43,8 @@ def main():
 
     # VDDL pulled to VSS in power-down. Left to the logic's leakage it took up to
     # 0.7 ms to fall, and TRIMQ near mid-supply then drove fb_trim's inverters
-    # into crowbar current (35 uA at ff, 85 C).
+    # into crowbar current (35 uA at ff, 85 C). At 2 um it empties the 5.4 pF in
+    # nanoseconds and leaks only while the logic is powered.
     sheet.mos("sg13_lv_nmos", "MPULL", 700, 200, "2u", "0.13u", D="VDDL", G="ENB", S="VSS", B="VSS")
     sheet.text(700, 120, "VDDL discharge while powered down")
 
