@@ -153,7 +153,7 @@ Parameter                                    ff        tt        ss        Unit 
 VREF at code 8, untrimmed                    1.1938    1.2008    1.2060    V       sim, top
 Largest trim step at 27 C                    5.77      5.78      5.71      mV      CI, trim
 Trim range about code 8, smaller side        39.5      39.4      38.7      mV      CI, trim
-Drift after trim, box method                 5.9       6.1       13.0      ppm/C   CI, drift
+Drift of the typical part after trim, box    5.9       6.1       13.0      ppm/C   CI, drift
 Least rejection, DC to 1 MHz                 58.7      59.3      60.0      dB      CI
 Rejection at 20 MHz                          58.2      58.5      58.9      dB      CI
 Capacitance at VREF, on chip                 13.6      15.1      16.6      pF      CI, cout
@@ -182,18 +182,18 @@ trip over 100 mismatch samples at each corner lies between 2.77 and 2.90 V
 Error budget after trim
 -----------------------
 
-This is what a trimmed part's VREF can be off from its trim target (the
-typical part's VREF at 27 C, 1.2008 V) in operation.
+These are the terms by which a trimmed part's VREF departs from its trim
+target (the typical part's VREF at 27 C, 1.2008 V).
 
-==============================================  ==========  =========================================
-Term                                            Worst       Source (extracted fb_core)
-==============================================  ==========  =========================================
-Mismatch residue after the best code, 27 C      2.59 mV     CI ee120aa, trim_mc, 30 samples
-Trim quantisation (half the largest step)       2.89 mV     CI ee120aa, trim, 5.78 mV step
-Drift over -40 to 85 C (box, 12.96 ppm/C)       1.94 mV     CI ee120aa, drift, ss
-Ripple of 50 mV up to 1 MHz, at 58.7 dB         0.06 mV     CI ee120aa, rejection, ff
-Settling error when READY rises                 0.001 mV    sim 5e42ffc, ready
-==============================================  ==========  =========================================
+==============================================================  ==========  =========================================
+Term                                                            Worst       Source (extracted fb_core)
+==============================================================  ==========  =========================================
+Mismatch residue after the best code, 27 C                      2.59 mV     CI ee120aa, trim_mc, 30 samples
+Trim quantisation (half the largest step)                       2.89 mV     CI ee120aa, trim, 5.78 mV step
+Drift of the typical part over -40 to 85 C (box, 12.96 ppm/C)   1.94 mV     CI ee120aa, drift, ss
+Ripple of 50 mV up to 1 MHz, at 58.7 dB                         0.06 mV     CI ee120aa, rejection, ff
+Settling error when READY rises                                 0.001 mV    sim 5e42ffc, ready
+==============================================================  ==========  =========================================
 
 The ripple is an assumed 50 mV on VDDA behind 10 ohm, the row clock and
 logic disturbance this IP is placed beside; the rejection scales any other
@@ -201,9 +201,16 @@ figure.
 
 The mismatch residue already contains the quantisation of that sample's
 code, so the two terms do not add: a part lands within 2.6 mV of the target
-at 27 C (the specification's limit is 4 mV), and within about 4.6 mV over
-temperature, ripple and settling. The trim target itself is within 0.8 mV of
-1.200 V.
+at 27 C (the specification's limit is 4 mV). The trim target itself is within
+0.8 mV of 1.200 V.
+
+The drift term is the typical part's. Trimming a mismatched part changes R1,
+and with it that part's PTAT term and its drift. The terms are therefore no
+bound over temperature: sample 25 of the trim_mc draw, 2.59 mV below the
+target at 27 C on its code 7, lies 5.78 mV below it at 85 C, more than the
+4.6 mV that the terms sum to (a run outside CI at tt, design review case 34).
+The budget also leaves out VREF's change over the VDDA and VDDD ranges, and
+its noise.
 
 Trim procedure
 --------------

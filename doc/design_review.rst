@@ -295,6 +295,13 @@ findings, and cases 28 to 30 come from a second review of the logic alone.
      - Not done in this step: a gate-level run of the committed netlist
        against the RTL in the logic bench.
      - Listed in signoff/pending (logic_netlist_count)
+   * - 34
+     - The error budget summed the typical part's drift: trim_mc sample 25,
+       trimmed to code 7, lay 5.78 mV below the target at 85 C (tt, run
+       outside CI).
+     - minor
+     - Datasheet states the budget is no bound over temperature.
+     - None
 
 Cases 28 to 30 come from a second review, of the logic alone after the
 held latch of case 26, which drove its own Icarus benches through enable,
