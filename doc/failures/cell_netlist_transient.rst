@@ -28,3 +28,16 @@ window with steps of up to 10 ns, with and without the routed wire loads,
 and at the CORE_OK edge with reltol at 1e-3. A 2 ns limit on the step ran
 through, so the current bench uses it. The logic's netlist now carries each
 net's wire load from the flow's SPEF, as the routed block has.
+
+Not fixed: on the machine of 26 December 2026 the current bench did not
+finish within its 25 minutes at any corner, in CI on a clean clone of
+commit f1e18c6 (whose circuits and benches are those of 22aa801, where it
+finished), nor alone at tt under ``signoff sim`` on one core, as committed
+or with itl4=100. So supply_current, powerdown_current and
+powerdown_no_vddd had no figure there, and CI failed on them. With EN at 3
+us in place of 20 us, KLU also ran out the 25 minutes, and every other
+variant run at tt stopped with 'timestep too small' part way through a CLK
+edge, 0.7 to 380 ns after CLK started, naming Q1, another HBT of fb_core or
+RST_N: steps of up to 2, 10 or 20 ns, CLK edges of 1 or 2 ns, itl4=100,
+trapezoidal integration, and abstol 10 pA with vntol 10 uV. None of these
+variants is committed.
