@@ -208,9 +208,9 @@ The drift term is the typical part's. Trimming a mismatched part changes R1,
 and with it that part's PTAT term and its drift. The terms are therefore no
 bound over temperature: sample 25 of the trim_mc draw, 2.59 mV below the
 target at 27 C on its code 7, lies 5.78 mV below it at 85 C, more than the
-4.6 mV that the terms sum to (a run outside CI at tt, design review case 34).
-The budget also leaves out VREF's change over the VDDA and VDDD ranges, and
-its noise.
+4.6 mV that the residue, drift, ripple and settling terms add up to (a run
+outside CI at tt, design review case 34). The budget also leaves out VREF's
+change over the VDDA and VDDD ranges, and its noise.
 
 Trim procedure
 --------------
