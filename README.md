@@ -253,11 +253,15 @@ make run     # the whole IP at typical: top, wake and rejection benches
 make test    # draws and extracts fb_core, runs the logic's flow, unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make test` needs numpy, matplotlib and pytest for python3 (`.ci/run`
-installs them). The specification names scipy as well, but no measurement
-needs it yet. CI took 8.5 minutes on 8 cores at commit 815742f, before the
-delivered top; its cell netlist adds the longest runs, about 18 minutes for
-each corner of the current bench, which run side by side. `make
+`make test` needs numpy, matplotlib and pytest for python3 (`.ci/run` installs
+them). The specification names scipy as well, but no measurement needs it yet.
+CI took 8.5 minutes on 8 cores at commit 815742f, before the delivered top;
+its cell netlist adds the longest runs, about 18 minutes for each corner of
+the current bench, which run side by side. On the machine of 26 December 2026
+the current bench ran past its 25-minute limit at every corner (CI on a clean
+clone of f1e18c6, 40 minutes in all), so CI failed there on supply_current,
+powerdown_current and powerdown_no_vddd; the failure note on transients with
+the cell netlist has what was tried. `make
 logic-netlist` runs the stock flow and types its netlist out into
 build/logic, which CI compares with the committed spice/flaband_ctrl_cells.spice.
 Outside CI, `make plots` remakes the datasheet's plots in doc/ from the
