@@ -1,26 +1,48 @@
 * Flaband supply current as delivered: powered down before and after a wake, enabled with CLK at 50 MHz
-* CLK starts once the core is up at every corner, so the enabled window sees READY's count
-* running, the busiest state of the logic, and stops as EN falls. A full count of the cell
-* netlist beside the analog core would take ngspice over 40 minutes.
+* CLK starts once the core is up at every corner and runs 10 clocks: 2 while the logic takes
+* CORE_OK in, then 8, two whole periods of the prescaler, averaged while READY's count runs.
+* Each clock of the cell netlist costs ngspice about 300 time points, so a longer window
+* would take this bench past its 5 minutes.
 .include $ROOT/spice/flaband.spice
 .include $ROOT/spice/flaband_ctrl_cells.spice
 .include $ROOT/spice/flaband_top.spice
 
 .param vddd_on = 1
-.param t_en = 20u
+* CORE_OK rises at most 3.4 us after EN (ss)
+.param t_en = 2u
 .param t_clock = {t_en + 4.5u}
-.param t_off = {t_en + 6u}
-.param t_end = {t_off + 7u}
 .param period = 20n
+
+* the count ticks on the fifth clock and every fourth after it; ten pulses below
+.param lead = 2
+.param window = 8
+.param clocks = {lead + window}
+.param t_off = {t_clock + clocks * period}
+.param t_end = {t_off + 7u}
 .param edge = 200p
 * CLK's own edges: 1 ns, as from a long 1.2 V clock line. With 200 ps edges the cell
 * netlist's transistors stopped ngspice with 'timestep too small' while clocked.
 .param clock_edge = 1n
-.param clocks = {(t_off - t_clock) / period}
 .csparam t_en_s = {t_en}
 .csparam t_off_s = {t_off}
 .csparam t_end_s = {t_end}
+.csparam t_window_s = {window * period}
 .csparam half_vddd = {vddd / 2}
+
+* One CLK pulse, each ramp drawn in ten straight pieces. ngspice restarts with a short step at
+* every corner of a source's waveform; on a plain ramp the step doubled to 300 ps into the
+* first clock buffer's switching and ngspice stopped with 'timestep too small'.
+.subckt clock_pulse p n t0=0 high=1.2 ramp=1n width=10n
+Vpulse p n pwl(0 0 {t0} 0
++ {t0 + 0.1 * ramp} {0.1 * high} {t0 + 0.2 * ramp} {0.2 * high} {t0 + 0.3 * ramp} {0.3 * high}
++ {t0 + 0.4 * ramp} {0.4 * high} {t0 + 0.5 * ramp} {0.5 * high} {t0 + 0.6 * ramp} {0.6 * high}
++ {t0 + 0.7 * ramp} {0.7 * high} {t0 + 0.8 * ramp} {0.8 * high} {t0 + 0.9 * ramp} {0.9 * high}
++ {t0 + ramp} {high} {t0 + width} {high}
++ {t0 + width + 0.1 * ramp} {0.9 * high} {t0 + width + 0.2 * ramp} {0.8 * high} {t0 + width + 0.3 * ramp} {0.7 * high}
++ {t0 + width + 0.4 * ramp} {0.6 * high} {t0 + width + 0.5 * ramp} {0.5 * high} {t0 + width + 0.6 * ramp} {0.4 * high}
++ {t0 + width + 0.7 * ramp} {0.3 * high} {t0 + width + 0.8 * ramp} {0.2 * high} {t0 + width + 0.9 * ramp} {0.1 * high}
++ {t0 + width + ramp} 0)
+.ends clock_pulse
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd * vddd_on}
@@ -31,7 +53,26 @@ Vrst rst_src 0 {vddd * vddd_on}
 Rrst rst_src rst_n 1k
 Ven en_src 0 pwl(0 0 {t_en} 0 {t_en + edge} {vddd * vddd_on} {t_off} {vddd * vddd_on} {t_off + edge} 0)
 Ren en_src en 1k
-Vclk clk_src 0 pulse(0 {vddd * vddd_on} {t_clock} {clock_edge} {clock_edge} {period / 2 - clock_edge} {period} {clocks})
+Xclk0 clk_src clk_1 clock_pulse t0={t_clock + 0 * period} high={vddd * vddd_on}
++ ramp={clock_edge} width={period / 2}
+Xclk1 clk_1 clk_2 clock_pulse t0={t_clock + 1 * period} high={vddd * vddd_on}
++ ramp={clock_edge} width={period / 2}
+Xclk2 clk_2 clk_3 clock_pulse t0={t_clock + 2 * period} high={vddd * vddd_on}
++ ramp={clock_edge} width={period / 2}
+Xclk3 clk_3 clk_4 clock_pulse t0={t_clock + 3 * period} high={vddd * vddd_on}
++ ramp={clock_edge} width={period / 2}
+Xclk4 clk_4 clk_5 clock_pulse t0={t_clock + 4 * period} high={vddd * vddd_on}
++ ramp={clock_edge} width={period / 2}
+Xclk5 clk_5 clk_6 clock_pulse t0={t_clock + 5 * period} high={vddd * vddd_on}
++ ramp={clock_edge} width={period / 2}
+Xclk6 clk_6 clk_7 clock_pulse t0={t_clock + 6 * period} high={vddd * vddd_on}
++ ramp={clock_edge} width={period / 2}
+Xclk7 clk_7 clk_8 clock_pulse t0={t_clock + 7 * period} high={vddd * vddd_on}
++ ramp={clock_edge} width={period / 2}
+Xclk8 clk_8 clk_9 clock_pulse t0={t_clock + 8 * period} high={vddd * vddd_on}
++ ramp={clock_edge} width={period / 2}
+Xclk9 clk_9 0 clock_pulse t0={t_clock + 9 * period} high={vddd * vddd_on}
++ ramp={clock_edge} width={period / 2}
 Rclk clk_src clk 1k
 Vt3 t3_src 0 {vddd * vddd_on}
 Rt3 t3_src trim3 1k
@@ -43,24 +84,22 @@ Xdut vdda vddd 0 vref clk rst_n en trim3 trim2 trim1 trim0 ready flaband_top
 Cload vref 0 5p
 Cready ready 0 20f
 
-* trtol=1: with the cell netlist and fb_pwr in the IP, the default of 7 took steps of
-* 50 ns into the start-up's VOKD edge and stopped at an HBT with 'timestep too small'.
-.options method=gear reltol=1e-4 trtol=1
+* trtol=1: with the default of 7 this deck stopped with 'timestep too small' at EN's edge or
+* the start-up's VOKD edge at every corner. KLU ran further into a long clocked window than
+* the default solver.
+.options method=gear reltol=1e-4 trtol=1 klu
 .control
 set num_threads=1
 save vref xdut.vddl i(vdda) i(vddd)
-* Steps of at most 2 ns: at 10 ns the tt run stopped with 'timestep too small' at an
-* HBT 1.2 us into the clocked window, where 2 ns ran through.
-tran 2n $&t_end_s 0 2n
+tran 2n $&t_end_s 0 20n
 
 * powered down before the first wake, every pin static
-let t_before_from = t_en_s - 10u
+let t_before_from = t_en_s - 1u
 meas tran vdda_before avg i(vdda) from=$&t_before_from to=$&t_en_s
 meas tran vddd_before avg i(vddd) from=$&t_before_from to=$&t_en_s
 
-* enabled, 50 MHz: the last 1 us before EN falls, a whole number of periods, while
-* READY's count runs
-let t_on_from = t_off_s - 1u
+* enabled, 50 MHz: the last 8 clocks before EN falls
+let t_on_from = t_off_s - t_window_s
 meas tran vdda_on avg i(vdda) from=$&t_on_from to=$&t_off_s
 meas tran vddd_on avg i(vddd) from=$&t_on_from to=$&t_off_s
 meas tran vref_on avg v(vref) from=$&t_on_from to=$&t_off_s
@@ -105,7 +144,7 @@ echo "vddl_after_v = $&vddl_after"
 * power-down with VDDD absent, every pin at 0
 alterparam vddd_on = 0
 reset
-tran 10n 30u
+tran 10n 30u 0 100n
 meas tran vdda_absent avg i(vdda) from=15u to=30u
 meas tran vref_absent max v(vref) from=15u to=30u
 let off_novddd_na = -vdda_absent * 1e9

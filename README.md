@@ -105,11 +105,11 @@ prints that list.
 The top, wake and current benches run the IP as delivered, with the logic's
 routed netlist at transistor level. The top and wake benches keep CLK low,
 because EN wakes the core without it; the current bench starts CLK once the
-core is up and averages over 1 us of READY's count, the logic's busiest
-state. READY's own timing comes from the ready bench, with the RTL in
-d_cosim beside the analog IP, because 300 clocks of the cell netlist beside
-the analog core would take ngspice over 40 minutes. The failure note on
-transients with the cell netlist has the details.
+core is up and averages 8 clocks, two periods of the prescaler, while READY's
+count runs, the logic's busiest state. READY's own timing comes from the
+ready bench, with the RTL in d_cosim beside the analog IP, because 300 clocks
+of the cell netlist beside the analog core would take ngspice about an hour.
+The failure note on transients with the cell netlist has the details.
 
 The drawn core also has a configuration of its own, signoff/fb_core.toml,
 which ends SIGNOFF PASS in the same CI run: the kit's DRC finds nothing, LVS
