@@ -1,6 +1,6 @@
 * Flaband supply current as delivered: powered down before and after a wake, enabled with CLK at 50 MHz
-* CLK starts once the core is up at every corner and runs 10 clocks: 2 while the logic takes
-* CORE_OK in, then 8, two whole periods of the prescaler, averaged while READY's count runs.
+* CLK starts once the core is up at every corner and runs 6 clocks: 2 while the logic takes
+* CORE_OK in, then 4, one whole period of the prescaler, averaged while READY's count runs.
 * Each clock of the cell netlist costs ngspice about 300 time points, so a longer window
 * would take this bench past its 5 minutes.
 .include $ROOT/spice/flaband.spice
@@ -13,9 +13,9 @@
 .param t_clock = {t_en + 4.5u}
 .param period = 20n
 
-* the count ticks on the fifth clock and every fourth after it; ten pulses below
+* the count ticks on the fifth clock and every fourth after it; six pulses below
 .param lead = 2
-.param window = 8
+.param window = 4
 .param clocks = {lead + window}
 .param t_off = {t_clock + clocks * period}
 .param t_end = {t_off + 7u}
@@ -63,15 +63,7 @@ Xclk3 clk_3 clk_4 clock_pulse t0={t_clock + 3 * period} high={vddd * vddd_on}
 + ramp={clock_edge} width={period / 2}
 Xclk4 clk_4 clk_5 clock_pulse t0={t_clock + 4 * period} high={vddd * vddd_on}
 + ramp={clock_edge} width={period / 2}
-Xclk5 clk_5 clk_6 clock_pulse t0={t_clock + 5 * period} high={vddd * vddd_on}
-+ ramp={clock_edge} width={period / 2}
-Xclk6 clk_6 clk_7 clock_pulse t0={t_clock + 6 * period} high={vddd * vddd_on}
-+ ramp={clock_edge} width={period / 2}
-Xclk7 clk_7 clk_8 clock_pulse t0={t_clock + 7 * period} high={vddd * vddd_on}
-+ ramp={clock_edge} width={period / 2}
-Xclk8 clk_8 clk_9 clock_pulse t0={t_clock + 8 * period} high={vddd * vddd_on}
-+ ramp={clock_edge} width={period / 2}
-Xclk9 clk_9 0 clock_pulse t0={t_clock + 9 * period} high={vddd * vddd_on}
+Xclk5 clk_5 0 clock_pulse t0={t_clock + 5 * period} high={vddd * vddd_on}
 + ramp={clock_edge} width={period / 2}
 Rclk clk_src clk 1k
 Vt3 t3_src 0 {vddd * vddd_on}
@@ -98,7 +90,7 @@ let t_before_from = t_en_s - 1u
 meas tran vdda_before avg i(vdda) from=$&t_before_from to=$&t_en_s
 meas tran vddd_before avg i(vddd) from=$&t_before_from to=$&t_en_s
 
-* enabled, 50 MHz: the last 8 clocks before EN falls
+* enabled, 50 MHz: the last 4 clocks before EN falls
 let t_on_from = t_off_s - t_window_s
 meas tran vdda_on avg i(vdda) from=$&t_on_from to=$&t_off_s
 meas tran vddd_on avg i(vddd) from=$&t_on_from to=$&t_off_s
@@ -144,7 +136,7 @@ echo "vddl_after_v = $&vddl_after"
 * power-down with VDDD absent, every pin at 0
 alterparam vddd_on = 0
 reset
-tran 10n 30u 0 100n
+tran 10n 30u 0 1u
 meas tran vdda_absent avg i(vdda) from=15u to=30u
 meas tran vref_absent max v(vref) from=15u to=30u
 let off_novddd_na = -vdda_absent * 1e9

@@ -105,7 +105,7 @@ prints that list.
 The top, wake and current benches run the IP as delivered, with the logic's
 routed netlist at transistor level. The top and wake benches keep CLK low,
 because EN wakes the core without it; the current bench starts CLK once the
-core is up and averages 8 clocks, two periods of the prescaler, while READY's
+core is up and averages 4 clocks, one period of the prescaler, while READY's
 count runs, the logic's busiest state. READY's own timing comes from the
 ready bench, with the RTL in d_cosim beside the analog IP, because 300 clocks
 of the cell netlist beside the analog core would take ngspice about an hour.
