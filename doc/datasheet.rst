@@ -143,9 +143,10 @@ loads.
 
 Figures marked CI come from the whole sign-off run by CI on a clean clone of
 commit ee120aa, whose analog benches are unchanged since. Figures marked sim
-come from ``signoff sim`` runs of commit 5e42ffc, and those of the top, wake
-and current benches, which run the delivered top (analog IP, fb_pwr and the
-logic's routed cells), from runs of commit accfea7.
+come from ``signoff sim`` runs of commit 5e42ffc, those of the top and wake
+benches, which run the delivered top (analog IP, fb_pwr and the logic's
+routed cells), from runs of commit accfea7, and those of the current bench,
+which runs it too, from runs of commit b9c1ffe.
 
 ===========================================  ========  ========  ========  ======  =========
 Parameter                                    ff        tt        ss        Unit    Source
@@ -163,7 +164,7 @@ Settling to 1.2 mV from EN                   1.88      2.84      4.41      us   
 Settling after a 1 us supply ramp            1.50      2.48      4.06      us      CI
 CORE_OK after EN                             1.14      1.93      3.37      us      sim, top
 READY after EN, 50 MHz                       7.18      7.96      9.40      us      sim, ready
-Enabled current, CLK 50 MHz, count running   72.3      55.1      41.7      uA      sim
+Enabled current, CLK 50 MHz, count running   71.5      54.5      41.1      uA      sim
 Power-down current, before and after a wake  38.1      3.2       1.0       nA      sim
 Power-down current, VDDD absent              1.07      0.76      0.69      nA      sim
 VDDA at which CORE_OK rises, 1 ms ramp       2.821     2.827     2.834     V       CI
@@ -174,10 +175,15 @@ Smallest HBT VCE, settled                    0.451     0.556     0.673     V    
 The specification states the enabled current at tt and 27 C (at most
 60 uA) and the power-down current at ff and 85 C (at most 200 nA); the other
 corners are given for information. The enabled figure is the average over
-1 us while READY's count runs, the logic's busiest state. Once READY is up,
-the clock gates leave only their latches clocked. The supply detector's
-trip over 100 mismatch samples at each corner lies between 2.77 and 2.90 V
-(CI, dok_trip).
+one period of the prescaler (4 clocks) while READY's count runs, the logic's
+busiest state, and it is taken at the count's first tick. Later in the
+count the logic draws up to about 0.6 uA more. At tt, runs outside CI with
+more clocks gave 54.99 uA over the last 8 of 40 clocks (the bench's deck
+of commit e7c03a3, which averages 8 clocks, with 30 more pulses) and
+55.10 uA over 50 clocks from 25 clocks in (its earlier deck of 75 clocks,
+with KLU). Once READY is up, the clock gates leave only their latches
+clocked. The supply detector's trip over 100 mismatch samples at each corner
+lies between 2.77 and 2.90 V (CI, dok_trip).
 
 Error budget after trim
 -----------------------

@@ -41,8 +41,9 @@ IP alone, whose circuit has not changed since, come from the whole `signoff
 run` by `.ci/run` on a clean clone of commit ee120aa (CI ee120aa below).
 Benches of READY, CC sizing, the model, the logic and the flow come from
 `signoff sim` runs of commit 5e42ffc, one bench at every corner (sim
-5e42ffc), and the benches of the delivered top (top, wake and current) from
-runs of commit accfea7, which added the pull-down on VDDL (sim accfea7).
+5e42ffc), the top and wake benches of the delivered top from runs of commit
+accfea7, which added the pull-down on VDDL (sim accfea7), and its current
+bench from runs of commit b9c1ffe (sim b9c1ffe).
 Logic and flow rows run once, at tt_27c_3v3.
 
 | Row | Limit | Worst | Corner | Run | Status |
@@ -69,9 +70,9 @@ Logic and flow rows run once, at tt_27c_3v3.
 | Largest HBT VCE, 1 us ramp to 3.6 V | at most 1.5 V | 1.12 V | ss at 3.6 V | CI ee120aa | met |
 | Largest HBT VCE, wake at 3.6 V, delivered top | at most 1.5 V | 1.13 V | ss at 3.6 V | sim accfea7 | met |
 | Smallest HBT VCE, settled | at least 0.4 V | 0.451 V | ff | sim accfea7 | met |
-| Enabled supply current, tt, CLK at 50 MHz, READY's count running | at most 60 uA | 55.1 uA | tt | sim accfea7 | met |
-| Power-down current, ff 85 C, logic included, before and after a wake | at most 200 nA | 38.1 nA | ff | sim accfea7 | met |
-| Power-down current, VDDD absent | at most 200 nA | 1.07 nA | ff | sim accfea7 | met |
+| Enabled supply current, tt, CLK at 50 MHz, READY's count running | at most 60 uA | 54.5 uA | tt | sim b9c1ffe | met |
+| Power-down current, ff 85 C, logic included, before and after a wake | at most 200 nA | 38.1 nA | ff | sim b9c1ffe | met |
+| Power-down current, VDDD absent | at most 200 nA | 1.07 nA | ff | sim b9c1ffe | met |
 | Loop phase margin | at least 45 deg | 91.8 deg | ff | CI ee120aa | met |
 | VREF after start-up from zero | at least 1.1 V | 1.194 V | ff | CI ee120aa | met |
 | Kick once the core conducts | at most 1% | 1.3e-5 % | ss | CI ee120aa | met |
@@ -255,14 +256,10 @@ make test    # draws and extracts fb_core, runs the logic's flow, unit tests, th
 
 `make test` needs numpy, matplotlib and pytest for python3 (`.ci/run` installs
 them). The specification names scipy as well, but no measurement needs it yet.
-CI took 8.5 minutes on 8 cores at commit 815742f, before the delivered top;
-its cell netlist adds the longest runs, about 18 minutes for each corner of
-the current bench, which run side by side. On the machine of 26 December 2026
-the current bench ran past its 25-minute limit at every corner (CI on a clean
-clone of f1e18c6, 40 minutes in all), so CI failed there on supply_current,
-powerdown_current and powerdown_no_vddd; the failure note on transients with
-the cell netlist has what was tried. `make
-logic-netlist` runs the stock flow and types its netlist out into
+CI took 8.5 minutes on 8 cores at commit 815742f, before the delivered top.
+Its cell netlist makes the current bench the longest one. Alone on one core,
+`signoff sim` of commit b9c1ffe took 3.7 minutes at tt, 3.3 at ff and 4.5 at
+ss for it. `make logic-netlist` runs the stock flow and types its netlist out into
 build/logic, which CI compares with the committed spice/flaband_ctrl_cells.spice.
 Outside CI, `make plots` remakes the datasheet's plots in doc/ from the
 cc_sizing and model benches, `make layout-png` draws doc/fb_core_layout.png
