@@ -32,7 +32,8 @@
 * One CLK pulse, each ramp drawn in ten straight pieces. ngspice restarts with a short step at
 * every corner of a source's waveform; on a plain ramp the step doubled to 300 ps into the
 * first clock buffer's switching and ngspice stopped with 'timestep too small'.
-.subckt clock_pulse p n t0=0 high=1.2 ramp=1n width=10n
+* its level, ramps and width are the bench's VDDD, clock_edge and half period
+.subckt clock_pulse p n t0=0 high={vddd * vddd_on} ramp={clock_edge} width={period / 2}
 Vpulse p n pwl(0 0 {t0} 0
 + {t0 + 0.1 * ramp} {0.1 * high} {t0 + 0.2 * ramp} {0.2 * high} {t0 + 0.3 * ramp} {0.3 * high}
 + {t0 + 0.4 * ramp} {0.4 * high} {t0 + 0.5 * ramp} {0.5 * high} {t0 + 0.6 * ramp} {0.6 * high}
@@ -53,18 +54,12 @@ Vrst rst_src 0 {vddd * vddd_on}
 Rrst rst_src rst_n 1k
 Ven en_src 0 pwl(0 0 {t_en} 0 {t_en + edge} {vddd * vddd_on} {t_off} {vddd * vddd_on} {t_off + edge} 0)
 Ren en_src en 1k
-Xclk0 clk_src clk_1 clock_pulse t0={t_clock + 0 * period} high={vddd * vddd_on}
-+ ramp={clock_edge} width={period / 2}
-Xclk1 clk_1 clk_2 clock_pulse t0={t_clock + 1 * period} high={vddd * vddd_on}
-+ ramp={clock_edge} width={period / 2}
-Xclk2 clk_2 clk_3 clock_pulse t0={t_clock + 2 * period} high={vddd * vddd_on}
-+ ramp={clock_edge} width={period / 2}
-Xclk3 clk_3 clk_4 clock_pulse t0={t_clock + 3 * period} high={vddd * vddd_on}
-+ ramp={clock_edge} width={period / 2}
-Xclk4 clk_4 clk_5 clock_pulse t0={t_clock + 4 * period} high={vddd * vddd_on}
-+ ramp={clock_edge} width={period / 2}
-Xclk5 clk_5 0 clock_pulse t0={t_clock + 5 * period} high={vddd * vddd_on}
-+ ramp={clock_edge} width={period / 2}
+Xclk0 clk_src clk_1 clock_pulse t0={t_clock + 0 * period}
+Xclk1 clk_1 clk_2 clock_pulse t0={t_clock + 1 * period}
+Xclk2 clk_2 clk_3 clock_pulse t0={t_clock + 2 * period}
+Xclk3 clk_3 clk_4 clock_pulse t0={t_clock + 3 * period}
+Xclk4 clk_4 clk_5 clock_pulse t0={t_clock + 4 * period}
+Xclk5 clk_5 0 clock_pulse t0={t_clock + 5 * period}
 Rclk clk_src clk 1k
 Vt3 t3_src 0 {vddd * vddd_on}
 Rt3 t3_src trim3 1k
