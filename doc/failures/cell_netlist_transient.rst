@@ -8,8 +8,8 @@ robustness of every transient of the top, and each showed up as a failure.
 READY's full count is too slow. Every time point costs ngspice about 30 to
 45 ms on the machine of 26 December 2026, nearly all of it in the cells,
 and every 50 MHz clock costs about 300 time points, most of them on CLK's two
-ramps. The 300 clocks to READY would take about an hour. The top
-and wake benches therefore keep CLK low (EN wakes the core without it),
+ramps. The 300 clocks to READY would take about an hour. The top and wake
+benches therefore keep CLK low (EN wakes the core without it),
 READY's timing comes from the ready bench with the logic in d_cosim, and the
 current bench runs 6 clocks once the core is up: 2 while the logic takes
 CORE_OK in, then 4, one whole period of the prescaler, which it averages.
@@ -36,11 +36,12 @@ fixes keep the step short where the circuit switches:
   ramp (CLK near 0.4 V), and the next step, across the first clock buffer's
   switching, failed. The deck with 75 clocks stopped so at tt 0.9 us into
   its window, and at 0.26 us with EN at 3 us. With KLU, steps of up to
-  20 ns and 32 clocks it stopped 22 clocks in. All were runs outside CI. The current bench draws each CLK ramp in ten straight
-  pieces, so ngspice restarts with a short step every 100 ps on it. So
-  drawn, 40 clocks ran through at tt and at ss outside CI, as does the
-  bench's own window at every corner. KLU, which the bench also uses, ran
-  75 clocks at tt where the default solver stopped after 13.
+  20 ns and 32 clocks it stopped 22 clocks in. All were runs outside CI.
+  The current bench draws each CLK ramp in ten straight pieces, so ngspice
+  restarts with a short step every 100 ps on it. So drawn, 40 clocks ran
+  through at tt and at ss outside CI, as does the bench's own window at
+  every corner. KLU, which the bench also uses, ran 75 clocks at tt where
+  the default solver stopped after 13.
 - 200 ps CLK edges stopped ngspice at 15.4 us in the top bench at ss and at
   16.1 us at tt, and in a logic-only deck with a smooth clock. CLK's edges
   are 1 ns in every bench, as from a long 1.2 V clock line.

@@ -259,8 +259,8 @@ them). The specification names scipy as well, but no measurement needs it yet.
 CI took 8.5 minutes on 8 cores at commit 815742f, before the delivered top.
 Its cell netlist makes the current bench the longest one. Alone on one core,
 `signoff sim` of commit b9c1ffe took 3.7 minutes at tt, 3.3 at ff and 4.5 at
-ss for it. `make logic-netlist` runs the stock flow and types its netlist out into
-build/logic, which CI compares with the committed spice/flaband_ctrl_cells.spice.
+ss for it. `make logic-netlist` runs the stock flow and types its netlist
+out into build/logic, which CI compares with the committed spice/flaband_ctrl_cells.spice.
 Outside CI, `make plots` remakes the datasheet's plots in doc/ from the
 cc_sizing and model benches, `make layout-png` draws doc/fb_core_layout.png
 from the GDS, `make crossings` writes doc/crossings.rst, `make
